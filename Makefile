@@ -1,0 +1,87 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG := signoff/fraytick.toml
+CELLS := $(notdir $(wildcard cells/*))
+CORNERS := tt ss
+LIBRARY_tt := fraytick__tt_025C_1v80
+LIBRARY_ss := fraytick__ss_100C_1v60
+LIBRARIES := $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib)
+PACKAGE := $(wildcard fraytick/*.tcl)
+CHAR := $(wildcard char/*.tcl)
+JOBS ?= 2
+
+.PHONY: all cells lef extract lib verilog test template signoff check update clean
+
+all: cells lef extract lib verilog
+
+cells: $(CELLS:%=build/gds/%.gds)
+lef: $(CELLS:%=build/lef/%.lef)
+extract: $(CELLS:%=build/extracted/%.spice)
+lib: $(LIBRARIES)
+verilog: $(CELLS:%=build/verilog/%.v)
+
+# one magic process and run folder per cell
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl scripts/layout.tcl $(PACKAGE)
+	rm -rf build/run/layout-$* && mkdir -p build/run/layout-$*
+	cd build/run/layout-$* && FRAYTICK_CELL=$* FRAYTICK_BUILD=$(CURDIR)/build \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/layout.tcl </dev/null >layout.out 2>&1 \
+	  || { cat layout.out; exit 1; }
+	test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# signoff extract shares one output folder, so cells are extracted one at a time
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl | build/gds
+	flock build/extract.lock signoff extract $(CONFIG) $*
+	test -s $@
+
+build/gds:
+	mkdir -p $@
+
+# one ngspice process per cell and corner
+define corner_rules
+build/char/$(1)/%.lib: build/extracted/%.spice $(CHAR) fraytick/spice.tcl
+	tclsh char/char.tcl $$* $(1)
+
+build/lib/$(LIBRARY_$(1)).lib: $(CELLS:%=build/char/$(1)/%.lib)
+	tclsh char/merge.tcl $(1)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+build/verilog/%.v: cells/$$*/$$*.v build/lib/$(LIBRARY_tt).lib scripts/specify.tcl
+	tclsh scripts/specify.tcl build/lib/$(LIBRARY_tt).lib cells/$*/$*.v $@
+
+test: cells lef
+	tclsh tests/all.tcl
+
+# the template's transmission-gate column pair, judged for drc and lvs beside the first slices
+template: cells lef
+	rm -rf build/run/template && mkdir -p build/run/template
+	cd build/run/template && FRAYTICK_CELL=fraytick__proof_tgpair FRAYTICK_BUILD=$(CURDIR)/build/template \
+	  FRAYTICK_SOURCE=$(CURDIR)/tests/cases/template \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/layout.tcl </dev/null >layout.out 2>&1 \
+	  || { cat layout.out; exit 1; }
+	signoff run signoff/template.toml --only drc,lvs
+
+CHECK_DIR ?= build/check
+signoff:
+	mkdir -p $(CHECK_DIR)
+	signoff run $(CONFIG) | tee $(CHECK_DIR)/signoff.out
+
+# each step prints its time, for doc/ci.rst
+check:
+	@start=$$SECONDS; $(MAKE) -j$(JOBS) cells lef extract; echo "step layout, LEF and extraction: $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) -j$(JOBS) lib verilog; echo "step characterisation: $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) test template; echo "step make test: $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) signoff; echo "step signoff run: $$((SECONDS - start)) s"
+
+# copy rebuilt views over the committed ones
+update: all
+	cp build/lef/*.lef lef/
+	cp $(LIBRARIES) lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
+clean:
+	rm -rf build

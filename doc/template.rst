@@ -1,0 +1,106 @@
+Slice template
+==============
+
+Every Fraytick cell is a slice: a full-custom cell that abuts its neighbours on a fixed pitch
+and also sits in the kit's ``unithd`` rows beside sky130_fd_sc_hd cells. The values below are
+set once in ``fraytick/template.tcl`` and read by every generator. All figures are in um, with
+the origin at the lower left corner of the cell boundary.
+
+Frame
+-----
+
+================================  ==================================================================
+Item                              Value
+================================  ==================================================================
+Height                            2.72, which is 8 met1 tracks of 0.34
+Width                             a whole number of 0.46 sites
+Boundary                          prBoundary (235/4) from (0, 0) to (width, 2.72)
+VGND rail                         met1 0.48 wide centred on y = 0, li1 0.17 wide under it
+VPWR rail                         met1 0.48 wide centred on y = 2.72, li1 0.17 wide under it
+Rail contacts                     an mcon on every vertical track, x = 0.23 + 0.46 k
+Signal pins                       li1, each with a met1 access point that no OBS covers
+Body pins                         VPB on nwell and VNB on the substrate, tied only by the strap
+nwell                             y 1.305 to 2.91, x -0.19 to width + 0.19
+nsdm                              y -0.19 to 1.015, full width
+psdm                              y 1.355 to 2.91, full width
+hvtp                              y 1.25 to 2.72, full width, in every slice
+Standard-cell marker (81/4)       never drawn
+================================  ==================================================================
+
+Every pull-up is ``pfet_01v8_hvt``. A slice without hvtp next to one with it leaves, in rows
+flipped about a shared rail, hvtp regions that meet only at a corner, which breaks hvtp.1 and
+hvtp.2. The abutment check found this with ``fraytick__ringinv_1`` drawn with a standard-vt
+pull-up, so hvtp now spans every slice.
+
+Implants and hvtp are written as Magic mask hints on the flat cell, so that they span the
+slice instead of following each diffusion. The pfet generator draws nwell 0.31 below its
+diffusion. The generator cuts it back to y = 1.305 so that every slice meets its neighbours on
+the same well edge.
+
+Well strap
+----------
+
+``fraytick__strap_2`` is 0.92 wide and is the library's tap. Its ptap joins VGND and its ntap
+joins VPWR inside the cell, so it has only the ports VPWR and VGND. Its taps take the implant
+opposite to the devices beside them, with these edges:
+
+=========  ==============================
+Layer      y ranges
+=========  ==============================
+nsdm       -0.19 to 0.19, 1.395 to 2.53
+psdm       0.19 to 0.975, 2.53 to 2.91
+=========  ==============================
+
+Swapping the device edges (1.015 and 1.355) would leave 0.34 between like implants at the
+corners where a strap meets a slice, against the 0.38 of nsdm.1 and psdm.1. A strap must
+follow at most 28 of row, and no slice is wider than 27, so no device lies more than 14 from a
+strap.
+
+Columns
+-------
+
+Every transistor comes from ``magic::gencell`` on ``sky130_fd_pr__nfet_01v8``,
+``sky130_fd_pr__pfet_01v8`` or ``sky130_fd_pr__pfet_01v8_hvt`` with ``guard 0``, ``viasrc 0``,
+``viadrn 0`` and ``viagate 0``, so the generator draws no met1. No device is narrower than 0.42
+or shorter than 0.15, and diffusion is never shared between two generator instances.
+``fraytick::device`` places a device by the lower left corner of its channel and returns its
+terminals. ``fraytick::column`` places an nfet under a pull-up:
+
+* nfet diffusion from y 0.38 to 0.80, with the gate contact on top (li1 pad y 0.99 to 1.16);
+* pull-up diffusion from y 1.485, up to 2.34 at most, so a single pull-up is at most 0.855 wide
+  and a wider one is folded;
+* one poly strip from the top of the nfet's contact pad to the pull-up's gate, which is the
+  only poly drawn outside the generators;
+* one gate net for the whole column.
+
+The two halves of a transmission gate are different gate nets, so each transistor shares its
+column with a transistor of the other gate net from another gate. Two columns whose gates lie
+1.38 apart keep the 0.27 diffusion spacing, and leave three li1 bands between the rows: left of
+the first gate pad, between the pads and right of the second pad. A connection that must cross
+another between the rows is made on met1.
+
+Met1 tracks
+-----------
+
+The horizontal met1 tracks lie at y = 0.17 + 0.34 k. The tracks at 0.17 and 2.55 are under the
+rails, which leaves six, from 0.51 to 2.21, between them. A slice covers with OBS only the
+met1 that it draws between the rails, and leaves every other track to structures and to the
+router.
+
+==========================  ============================  =====================================
+Cell                        met1 between the rails        Pin access
+==========================  ============================  =====================================
+``fraytick__ringinv_1``     none                          A on its gate pad at x = 0.69, Y on
+                                                          its li1 strip at x = 1.15
+``fraytick__strap_2``       none                          no signal pin
+==========================  ============================  =====================================
+
+Proof of the columns
+--------------------
+
+``fraytick__ringinv_1`` is one complementary column. ``tests/cases/template`` holds a
+transmission-gate column pair, ``fraytick__proof_tgpair``: two gates that share X, drawn by
+the generators with the rules above, with X on the outer li1 bands and met1 along the top, A0
+on li1 through the middle band and A1 on met1. ``make template`` draws it and runs
+``signoff run signoff/template.toml --only drc,lvs`` on it and on the first two slices, which
+judges Magic's full rules, the kit's KLayout deck and netgen LVS.

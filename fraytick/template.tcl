@@ -1,0 +1,52 @@
+namespace eval fraytick::template {
+    # slice frame, um
+    variable pitch 2.72
+    variable track 0.34
+    variable site 0.46
+    variable first_track 0.23
+
+    # rails
+    variable rail_width 0.48
+    variable rail_li_width 0.17
+    variable mcon 0.17
+
+    # wells and implants, y ranges; x edges take the overhang
+    variable nwell {1.305 2.91}
+    variable well_overhang 0.19
+    variable pwell {-0.085 1.015}
+    variable nsdm {-0.19 1.015}
+    variable psdm {1.355 2.91}
+    variable hvtp {1.25 2.72}
+
+    # the strap's taps take the opposite implants, kept 0.38 from the neighbours' own
+    variable strap_nsdm {{-0.19 0.19} {1.395 2.53}}
+    variable strap_psdm {{0.19 0.975} {2.53 2.91}}
+
+    # device rows: diffusion y ranges of a column
+    variable ndiff {0.38 0.80}
+    variable pdiff {1.485 2.34}
+
+    # straps
+    variable strap_cell fraytick__strap_2
+    variable strap_every_um 28.0
+    variable widest_slice_um 27.0
+}
+
+namespace eval fraytick {
+    proc um {value} {
+        # um to magic internal units (0.005 um), snapping to the manufacturing grid
+        set units [expr {round($value * 200.0)}]
+        if {abs($units - $value * 200.0) > 1e-6} {
+            error "fraytick: $value um is off the 0.005 um grid"
+        }
+        return $units
+    }
+
+    proc track_x {index} {
+        return [expr {$template::first_track + $index * $template::site}]
+    }
+
+    proc slice_width {sites} {
+        return [expr {$sites * $template::site}]
+    }
+}

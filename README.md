@@ -1,0 +1,45 @@
+# Fraytick
+
+Fraytick is a library of timing-monitor cells for SKY130: error-detecting and timing-monitor
+sequentials and the test structures around them, for measuring how much setup margin a
+flip-flop has at 1.8 V and what finding out costs in energy. It is a Tcl package run inside
+Magic 8.3 with the sky130A tech file. Every transistor comes from `magic::gencell` on the
+kit's `sky130_fd_pr` primitives, and the package places and wires them on li1 and met1.
+
+Each cell ships with a hand-written CDL schematic, its generator, LEF, Verilog with a specify
+block, and Liberty from the project's own ngspice runs at two corners.
+
+| cell | function |
+|---|---|
+| `fraytick__ringinv_1` | ring-oscillator inverter stage, Y = !A |
+| `fraytick__strap_2` | well strap, the library's tap |
+
+The slice template is described in `doc/template.rst`, and the open items of the release are
+listed in `signoff/pending`.
+
+## Building
+
+    make          # every view into build/
+    make check    # make, the project's tests, and the signoff run
+
+`make update` copies rebuilt LEF, Liberty and Verilog over the committed views. The build needs
+Magic 8.3, ngspice 45, netgen, KLayout, OpenSTA and Yosys on the PATH, tclsh 8.6 with tcllib,
+and `PDK_ROOT` naming a folder that holds sky130A.
+
+## Sign-off
+
+Sign-off is the installed command `signoff`, which the project needs and does not ship. It is
+configured in `signoff/fraytick.toml`, which includes the specification's locked
+`signoff/fraytick.limits.toml`. `make check` runs it whole, and the last line of its output is
+the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open
+item of `signoff/pending`.
+
+| layout | what is there |
+|---|---|
+| `fraytick/` | the package: template, device wrapper, wiring, ngspice session |
+| `cells/NAME/` | generator, CDL and Verilog of each cell |
+| `char/` | the characteriser |
+| `lef/`, `lib/` | committed LEF and Liberty, compared with rebuilt ones by signoff |
+| `scripts/` | layout runner and specify-block generator |
+| `tests/` | tcltest cases (`tests/all.tcl`), with inputs in `tests/cases/` |
+| `doc/` | template, design review and CI times |
