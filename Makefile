@@ -42,7 +42,7 @@ build/gds:
 
 # one ngspice process per cell and corner
 define corner_rules
-build/char/$(1)/%.lib: build/extracted/%.spice $(CHAR) fraytick/spice.tcl
+build/char/$(1)/%.lib: build/extracted/%.spice build/lef/%.lef $(CHAR) fraytick/spice.tcl
 	tclsh char/char.tcl $$* $(1)
 
 build/lib/$(LIBRARY_$(1)).lib: $(CELLS:%=build/char/$(1)/%.lib)

@@ -84,8 +84,8 @@ proc entry {table slew load} {
     if {[llength $values] != [llength $index1] * [llength $index2]} {
         fail "table has [llength $values] values for a [llength $index1] x [llength $index2] grid"
     }
-    set row [lsearch -real $index1 $slew]
-    set column [lsearch -real $index2 $load]
+    set row [lsearch -real -exact $index1 $slew]
+    set column [lsearch -real -exact $index2 $load]
     if {$row < 0 || $column < 0} {
         fail "slew $slew ns or load $load pF is not on the table's grid"
     }

@@ -1,0 +1,298 @@
+package require Tcl 8.6
+
+namespace eval fraytick::char {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+
+    variable corners {
+        tt {library fraytick__tt_025C_1v80 process tt temp 25 vdd 1.8}
+        ss {library fraytick__ss_100C_1v60 process ss temp 100 vdd 1.6}
+    }
+
+    # table grid: input slews (ns, 20-80%) and loads (fF)
+    variable slews {0.01 0.04 0.15 0.5 1.5}
+    variable loads {0.5 2 6 15 40}
+
+    variable row_height 2.72
+    variable supplies {VPWR VGND VPB VNB}
+    variable cells [dict create]
+}
+
+proc fraytick::char::fail {message {class INPUT}} {
+    return -code error -errorcode [list FRAYTICK CHAR $class] $message
+}
+
+proc fraytick::char::build_dir {} {
+    global env
+    variable root
+    if {[info exists env(FRAYTICK_BUILD)]} {
+        return [file normalize $env(FRAYTICK_BUILD)]
+    }
+    return [file join $root build]
+}
+
+proc fraytick::char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        fail "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+# cell entries
+proc fraytick::char::cell {name body} {
+    variable cells
+    variable supplies
+    set entry [dict create kind combinational pins {} function {} supplies $supplies dont_use 0]
+    if {[llength $body] % 2} {
+        fail "cell $name: its entry is not a list of keys and values"
+    }
+    foreach {key value} $body {
+        if {![dict exists $entry $key]} {
+            fail "cell $name: unknown key '$key'"
+        }
+        dict set entry $key $value
+    }
+    foreach {pin direction} [dict get $entry pins] {
+        if {$direction ni {input output}} {
+            fail "cell $name: pin $pin has direction '$direction'"
+        }
+    }
+    foreach output [outputs $entry] {
+        if {![dict exists [dict get $entry function] $output]} {
+            fail "cell $name: output $output has no function"
+        }
+    }
+    dict set cells $name $entry
+}
+
+proc fraytick::char::entry {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        fail "unknown cell '$name': it has no entry in char/cells.tcl"
+    }
+    return [dict get $cells $name]
+}
+
+proc fraytick::char::cell_names {} {
+    variable cells
+    return [dict keys $cells]
+}
+
+proc fraytick::char::pins_of {entry direction} {
+    set found {}
+    foreach {pin way} [dict get $entry pins] {
+        if {$way eq $direction} {
+            lappend found $pin
+        }
+    }
+    return $found
+}
+
+proc fraytick::char::inputs {entry} {
+    return [pins_of $entry input]
+}
+
+proc fraytick::char::outputs {entry} {
+    return [pins_of $entry output]
+}
+
+proc fraytick::char::ports {entry} {
+    return [concat [dict keys [dict get $entry pins]] [dict get $entry supplies]]
+}
+
+# logic
+proc fraytick::char::evaluate {function values} {
+    set text ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()*+]|\s+|.} $function] {
+        switch -regexp -- $token {
+            {^[A-Za-z_]} {
+                if {![dict exists $values $token]} {
+                    fail "function '$function' names $token, which is not an input"
+                }
+                append text [dict get $values $token]
+            }
+            {^[&*]$} { append text && }
+            {^[|+]$} { append text || }
+            {^[!^()]$} { append text $token }
+            {^\s+$} { append text " " }
+            default { fail "function '$function' holds '$token'" }
+        }
+    }
+    if {[catch {expr $text} result]} {
+        fail "function '$function' does not parse"
+    }
+    return [expr {$result ? 1 : 0}]
+}
+
+proc fraytick::char::states {pins} {
+    set found {}
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state [dict create]
+        for {set i 0} {$i < $count} {incr i} {
+            dict set state [lindex $pins $i] [expr {($code >> ($count - 1 - $i)) & 1}]
+        }
+        lappend found $state
+    }
+    return $found
+}
+
+proc fraytick::char::when {state} {
+    set terms {}
+    dict for {pin level} $state {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# arcs: an input, a state of the other inputs, and the outputs that switch with it
+# (sense 1 when an output follows the input's edge, -1 when it inverts it)
+proc fraytick::char::arcs {entry} {
+    set found {}
+    set inputs [inputs $entry]
+    foreach pin $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $pin]
+        foreach side [states $others] {
+            set senses [dict create]
+            foreach output [outputs $entry] {
+                set function [dict get $entry function $output]
+                set low [evaluate $function [dict merge $side [list $pin 0]]]
+                set high [evaluate $function [dict merge $side [list $pin 1]]]
+                if {$low != $high} {
+                    dict set senses $output [expr {$high - $low}]
+                }
+            }
+            if {[dict size $senses]} {
+                lappend found [dict create pin $pin side $side senses $senses]
+            }
+        }
+    }
+    return $found
+}
+
+# netlist and LEF
+proc fraytick::char::netlist_ports {path cell} {
+    if {![file exists $path]} {
+        fail "no extracted netlist for $cell at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                fail "$path: continuation line before any card"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set ports ""
+    set depth 0
+    set ended 0
+    foreach line $lines {
+        if {[catch {llength $line}]} {
+            fail "$path: garbled line '$line'"
+        }
+        set word [string tolower [lindex $line 0]]
+        if {$word eq ".subckt"} {
+            if {$depth || $ended} {
+                fail "$path: the netlist must hold exactly one flat .subckt"
+            }
+            if {[lindex $line 1] ne $cell} {
+                fail "$path: the .subckt is [lindex $line 1], not $cell"
+            }
+            set ports [lrange $line 2 end]
+            set depth 1
+        } elseif {$word eq ".ends"} {
+            if {!$depth} {
+                fail "$path: .ends without .subckt"
+            }
+            set depth 0
+            set ended 1
+        } elseif {$word eq ".global" && !$depth} {
+            continue
+        } elseif {!$depth} {
+            fail "$path: '$line' stands outside the .subckt"
+        } else {
+            check_card $path $line
+        }
+    }
+    if {!$ended} {
+        fail "$path: no complete .subckt $cell"
+    }
+    return $ports
+}
+
+proc fraytick::char::check_card {path line} {
+    set name [lindex $line 0]
+    switch -regexp -- [string tolower $name] {
+        {^x} {
+            if {[llength $line] < 3} {
+                fail "$path: garbled instance '$line'"
+            }
+        }
+        {^[rc]} {
+            if {[llength $line] != 4 || ![spice_number [lindex $line 3]]} {
+                fail "$path: garbled element '$line'"
+            }
+        }
+        {^[md]} {
+            if {[llength $line] < 4} {
+                fail "$path: garbled device '$line'"
+            }
+        }
+        default {
+            fail "$path: unexpected card '$line'"
+        }
+    }
+}
+
+proc fraytick::char::spice_number {word} {
+    return [regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?(meg|[tgkmunpfa])?[a-z]*$} $word]
+}
+
+proc fraytick::char::check_netlist {path cell entry} {
+    set ports [netlist_ports $path $cell]
+    set wanted [ports $entry]
+    if {$ports ne $wanted} {
+        fail "$path: ports are '$ports', and $cell needs '$wanted'"
+    }
+}
+
+proc fraytick::char::lef_width {path cell} {
+    variable row_height
+    if {![file exists $path]} {
+        fail "no LEF for $cell at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -indices "\\mMACRO\\s+$cell\\s.*?\\mEND\\s+$cell\\M" $text span]} {
+        fail "$path: no MACRO $cell"
+    }
+    set macro [string range $text {*}$span]
+    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $macro -> width height]} {
+        fail "$path: no SIZE in MACRO $cell"
+    }
+    if {![string is double -strict $width] || ![string is double -strict $height] || $width <= 0} {
+        fail "$path: unreadable SIZE '$width BY $height'"
+    }
+    if {abs($height - $row_height) > 1e-6} {
+        fail "$path: $cell is $height um high, and a slice is $row_height um"
+    }
+    return $width
+}
+
+foreach part {waves bench liberty cells} {
+    source [file join $fraytick::char::here $part.tcl]
+}
