@@ -332,7 +332,7 @@ proc fraytick::char::characterise {cell corner_name} {
     variable transients
     set corner [corner $corner_name]
     set entry [entry $cell]
-    set build [build_dir]
+    set build [fraytick::build_dir]
     set netlist [file join $build extracted $cell.spice]
     check_netlist $netlist $cell $entry
     set width [lef_width [file join $build lef $cell.lef] $cell]
@@ -357,5 +357,5 @@ proc fraytick::char::characterise {cell corner_name} {
         return -options $options $message
     }
     fraytick::spice::stop $session
-    return [dict merge $results [dict create cell $cell corner $corner_name area [expr {$width * $fraytick::char::row_height}]]]
+    return [dict merge $results [dict create cell $cell corner $corner_name area [expr {$width * $fraytick::template::pitch}]]]
 }

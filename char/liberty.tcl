@@ -13,11 +13,11 @@ proc fraytick::char::index {values} {
 }
 
 proc fraytick::char::fragment_path {corner_name cell} {
-    return [file join [build_dir] char $corner_name $cell.lib]
+    return [file join [fraytick::build_dir] char $corner_name $cell.lib]
 }
 
 proc fraytick::char::library_path {corner_name} {
-    return [file join [build_dir] lib [dict get [corner $corner_name] library].lib]
+    return [file join [fraytick::build_dir] lib [dict get [corner $corner_name] library].lib]
 }
 
 # written under a temporary name and renamed, so that a failed run leaves no partial file

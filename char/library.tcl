@@ -3,6 +3,10 @@ package require Tcl 8.6
 namespace eval fraytick::char {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
+}
+source [file join $fraytick::char::root fraytick template.tcl]
+
+namespace eval fraytick::char {
 
     variable corners {
         tt {library fraytick__tt_025C_1v80 process tt temp 25 vdd 1.8}
@@ -13,22 +17,12 @@ namespace eval fraytick::char {
     variable slews {0.01 0.04 0.15 0.5 1.5}
     variable loads {0.5 2 6 15 40}
 
-    variable row_height 2.72
     variable supplies {VPWR VGND VPB VNB}
     variable cells [dict create]
 }
 
 proc fraytick::char::fail {message {class INPUT}} {
     return -code error -errorcode [list FRAYTICK CHAR $class] $message
-}
-
-proc fraytick::char::build_dir {} {
-    global env
-    variable root
-    if {[info exists env(FRAYTICK_BUILD)]} {
-        return [file normalize $env(FRAYTICK_BUILD)]
-    }
-    return [file join $root build]
 }
 
 proc fraytick::char::corner {name} {
@@ -270,7 +264,7 @@ proc fraytick::char::check_netlist {path cell entry} {
 }
 
 proc fraytick::char::lef_width {path cell} {
-    variable row_height
+    set row_height $fraytick::template::pitch
     if {![file exists $path]} {
         fail "no LEF for $cell at $path"
     }

@@ -167,7 +167,8 @@ corner applies and with one ngspice thread. The decks and scripts are in
 ``tests/cases/review/``, and each case N ran in ``build/run/review-N/``.
 Every ngspice run folder holds a ``.spiceinit`` with the kit's two lines and
 ``set num_threads=1``, written by the commands below, which start from the
-project root. Two cases hold, one holds in part, and one is wrong.
+project root. The figures come from those commands on the decks as committed
+in 5b1d534. Two cases hold, one holds in part, and one is wrong.
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +446,8 @@ psdm.1 faults where a strap with swapped device implants met a slice. The
 examination drew mixed rows flipped about both rails with the kit's
 ``inv_1``, ``tapvpwrvgnd_1``, ``fill_1`` and ``dfxtp_1``, and found the
 kit's DRC deck clean on them, and simulated schematic decks at both corners.
+Its layouts and decks were scratch files and are not kept in the project, so
+the figures below cannot be rerun from it. The covering tests are.
 
 .. list-table::
    :header-rows: 1

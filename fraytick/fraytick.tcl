@@ -8,14 +8,6 @@ source [file join $fraytick::here template.tcl]
 source [file join $fraytick::here device.tcl]
 source [file join $fraytick::here wire.tcl]
 
-proc fraytick::build_dir {} {
-    global env
-    if {[info exists env(FRAYTICK_BUILD)]} {
-        return [file normalize $env(FRAYTICK_BUILD)]
-    }
-    return [file normalize [file join $fraytick::here .. build]]
-}
-
 # Draw a slice: the frame, then the body, flattened into NAME and written as .mag, GDS and LEF.
 # usage: fraytick::slice NAME -sites N ?-taps 0|1? BODY
 proc fraytick::slice {name args} {

@@ -33,6 +33,8 @@ namespace eval fraytick::template {
 }
 
 namespace eval fraytick {
+    variable package_dir [file dirname [file normalize [info script]]]
+
     proc um {value} {
         # um to magic internal units (0.005 um), snapping to the manufacturing grid
         set units [expr {round($value * 200.0)}]
@@ -48,5 +50,15 @@ namespace eval fraytick {
 
     proc slice_width {sites} {
         return [expr {$sites * $template::site}]
+    }
+
+    # FRAYTICK_BUILD, or build/ beside the package
+    proc build_dir {} {
+        global env
+        if {[info exists env(FRAYTICK_BUILD)]} {
+            return [file normalize $env(FRAYTICK_BUILD)]
+        }
+        variable package_dir
+        return [file normalize [file join $package_dir .. build]]
     }
 }

@@ -2,24 +2,13 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root fraytick template.tcl]
+source [file join $root char library.tcl]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set scratch [makeDirectory template-scratch]
 
 proc layers {gds args} {
     global root python
     return [exec $python [file join $root scripts layers.py] $gds {*}$args 2>@1]
-}
-
-proc lef_width {cell} {
-    global root
-    set channel [open [file join $root build lef $cell.lef]]
-    set text [read $channel]
-    close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        error "no SIZE in $cell.lef"
-    }
-    return $width
 }
 
 proc boxes {span_list width} {
@@ -44,7 +33,7 @@ proc drawn {gds layer} {
 # every slice: one full-width hvtp box and the implant bands of the template
 foreach gds [lsort [glob -nocomplain [file join $root build gds *.gds]]] {
     set cell [file rootname [file tail $gds]]
-    set width [lef_width $cell]
+    set width [fraytick::char::lef_width [file join $root build lef $cell.lef] $cell]
     if {$cell eq $fraytick::template::strap_cell} {
         set nsdm $fraytick::template::strap_nsdm
         set psdm $fraytick::template::strap_psdm
