@@ -13,12 +13,12 @@ Frame
 Item                              Value
 ================================  ==================================================================
 Height                            2.72, which is 8 met1 tracks of 0.34
-Width                             a whole number of 0.46 sites
+Width                             a whole number of 0.46 sites, at most 27 (58 sites)
 Boundary                          prBoundary (235/4) from (0, 0) to (width, 2.72)
 VGND rail                         met1 0.48 wide centred on y = 0, li1 0.17 wide under it
 VPWR rail                         met1 0.48 wide centred on y = 2.72, li1 0.17 wide under it
 Rail contacts                     an mcon on every vertical track, x = 0.23 + 0.46 k
-Signal pins                       li1, each with a met1 access point that no OBS covers
+Signal pins                       li1, each holding an mcon on a met1 track, which no OBS covers
 Body pins                         VPB on nwell and VNB on the substrate, tied only by the strap
 nwell                             y 1.305 to 2.91, x -0.19 to width + 0.19
 nsdm                              y -0.19 to 1.015, full width
@@ -54,7 +54,8 @@ psdm       0.19 to 0.975, 2.53 to 2.91
 Swapping the device edges (1.015 and 1.355) would leave 0.34 between like implants at the
 corners where a strap meets a slice, against the 0.38 of nsdm.1 and psdm.1. A strap must
 follow at most 28 of row, and no slice is wider than 27, so no device lies more than 14 from a
-strap.
+strap. ``fraytick::slice`` refuses a slice of more than 58 sites. The row spacing is kept where
+slices are assembled into structures, which are not built yet.
 
 Columns
 -------
@@ -66,7 +67,8 @@ or shorter than 0.15, and diffusion is never shared between two generator instan
 ``fraytick::device`` places a device by the lower left corner of its channel and returns its
 terminals. ``fraytick::column`` places an nfet under a pull-up:
 
-* nfet diffusion from y 0.38 to 0.80, with the gate contact on top (li1 pad y 0.99 to 1.16);
+* nfet diffusion from y 0.38 to 0.80, with the gate contact on top (li1 pad y 0.99 to 1.16,
+  drawn up to 1.275 so that it holds an mcon on the met1 track at 1.19);
 * pull-up diffusion from y 1.485, up to 2.34 at most, so a single pull-up is at most 0.855 wide
   and a wider one is folded;
 * one poly strip from the top of the nfet's contact pad to the pull-up's gate, which is the
@@ -87,11 +89,20 @@ rails, which leaves six, from 0.51 to 2.21, between them. A slice covers with OB
 met1 that it draws between the rails, and leaves every other track to structures and to the
 router.
 
+OpenROAD reaches an li1 pin through an mcon, so every li1 signal pin must hold a 0.17 square
+centred on a track, that is li1 from the track - 0.085 to the track + 0.085 and at least 0.17
+wide. The gate pad alone, from 0.99 to 1.16, lies between the tracks at 0.85 and 1.19, and a
+dense probe block of ring stages among kit cells needed two rip-up iterations to clear met1
+shorts beside it, because the router landed between the two tracks. ``fraytick::column``
+therefore draws every gate pad up to 1.275, and ``fraytick::pin`` refuses an li1 signal pin
+that holds no such square.
+
 ==========================  ============================  =====================================
 Cell                        met1 between the rails        Pin access
 ==========================  ============================  =====================================
-``fraytick__ringinv_1``     none                          A on its gate pad at x = 0.69, Y on
-                                                          its li1 strip at x = 1.15
+``fraytick__ringinv_1``     none                          A on its gate pad at x = 0.69 and
+                                                          y = 1.19, Y on its li1 strip at
+                                                          x = 1.15 and y = 0.85, 1.19 or 1.53
 ``fraytick__strap_2``       none                          no signal pin
 ==========================  ============================  =====================================
 

@@ -110,7 +110,9 @@ proc fraytick::terminals {x y w l nf contact} {
 }
 
 # A complementary column: an nfet with the gate contact on top and a pull-up joined to it
-# by poly, so the column carries one gate net. Returns {n TERMINALS p TERMINALS}.
+# by poly, so the column carries one gate net. The gate pad's li1 reaches up over the next
+# met1 track, so that the router can land an mcon on it. Returns {n TERMINALS p TERMINALS},
+# where pad_y of the nfet is the li1 pad as drawn.
 proc fraytick::column {name gate_x args} {
     set options [dict merge {-wn 0.42 -wp 0.42 -l 0.15 -pull_up pfet_hvt} $args]
     set l [dict get $options -l]
@@ -124,5 +126,14 @@ proc fraytick::column {name gate_x args} {
     }
     poly [expr {$gate_x - $l / 2.0}] [lindex [dict get $down pad_poly_y] 1] \
         [expr {$gate_x + $l / 2.0}] [lindex [dict get $up poly_y] 0]
+
+    # gate pad up to the track
+    lassign [dict get $down pad_x] pad_left pad_right
+    lassign [dict get $down pad_y] pad_bottom pad_top
+    set reach [expr {[track_above $pad_bottom] + $template::mcon / 2.0}]
+    if {$reach > $pad_top} {
+        li $pad_left $pad_top $pad_right $reach
+        dict set down pad_y [list $pad_bottom $reach]
+    }
     return [dict create n $down p $up]
 }

@@ -4,6 +4,7 @@ namespace eval fraytick::template {
     variable track 0.34
     variable site 0.46
     variable first_track 0.23
+    variable first_met1_track 0.17
 
     # rails
     variable rail_width 0.48
@@ -28,7 +29,6 @@ namespace eval fraytick::template {
 
     # straps
     variable strap_cell fraytick__strap_2
-    variable strap_every_um 28.0
     variable widest_slice_um 27.0
 }
 
@@ -49,7 +49,44 @@ namespace eval fraytick {
     }
 
     proc slice_width {sites} {
-        return [expr {$sites * $template::site}]
+        if {![string is integer -strict $sites] || $sites < 1} {
+            error "fraytick: a slice needs a whole number of sites, not '$sites'"
+        }
+        set width [expr {$sites * $template::site}]
+        if {$width > $template::widest_slice_um + 1e-9} {
+            error "fraytick: $sites sites make a slice [format %.2f $width] um wide, over the $template::widest_slice_um um limit"
+        }
+        return $width
+    }
+
+    # the horizontal met1 tracks whose mcon fits inside the rectangle
+    proc mcon_tracks {x1 y1 x2 y2} {
+        foreach value [list $x1 $y1 $x2 $y2] {
+            if {![string is double -strict $value]} {
+                error "fraytick: rectangle '$x1 $y1 $x2 $y2' is not four numbers"
+            }
+        }
+        set half [expr {$template::mcon / 2.0}]
+        set found {}
+        if {$x2 - $x1 < $template::mcon - 1e-9} {
+            return $found
+        }
+        for {set k 0} {1} {incr k} {
+            set y [expr {$template::first_met1_track + $k * $template::track}]
+            if {$y - $half > $y2} {
+                return $found
+            }
+            if {$y - $half >= $y1 - 1e-9 && $y + $half <= $y2 + 1e-9} {
+                lappend found [format %.3f $y]
+            }
+        }
+    }
+
+    # the lowest horizontal met1 track whose mcon lies wholly above y
+    proc track_above {y} {
+        set half [expr {$template::mcon / 2.0}]
+        set k [expr {int(ceil(($y + $half - $template::first_met1_track) / $template::track - 1e-9))}]
+        return [expr {$template::first_met1_track + max($k, 0) * $template::track}]
     }
 
     # FRAYTICK_BUILD, or build/ beside the package

@@ -17,13 +17,6 @@ proc fraytick::poly {x1 y1 x2 y2} {
     rect poly $x1 $y1 $x2 $y2
 }
 
-# li1 wire of the least width along one axis, centred on (x1 y1) to (x2 y2)
-proc fraytick::li_wire {x1 y1 x2 y2} {
-    set half 0.085
-    li [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
 # mcon centred at (x, y) with met1 stretched along one axis to meet the enclosure rule
 proc fraytick::mcon {x y {m1_axis x}} {
     set half 0.085
@@ -98,8 +91,12 @@ proc fraytick::boundary {width} {
     property FIXED_BBOX "0 0 [um $width] [um $template::pitch]"
 }
 
-# a port label over a rectangle of the named layer
+# A port label over a rectangle of the named layer. The router reaches an li1 pin through an
+# mcon on a met1 track, so an li1 signal pin must hold one.
 proc fraytick::pin {name layer x1 y1 x2 y2 index class use} {
+    if {$layer eq "locali" && $use eq "signal" && ![llength [mcon_tracks $x1 $y1 $x2 $y2]]} {
+        error "fraytick::pin: $name ($x1 $y1 $x2 $y2) holds no mcon on a met1 track"
+    }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.1 0 0 0 c $layer
     select area labels

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char library.tcl]
+source [file join $root fraytick template.tcl]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set scratch [makeDirectory template-scratch]
 
@@ -74,6 +75,92 @@ test template-layers-garbled {a file that is not GDS fails} -body {
     close $channel
     catch {layers $path 78/44}
 } -result 1
+
+# li1 signal pins of a LEF, each as {pin {rect ...}}
+proc lef_signal_pins {path cell} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {whole name body} [regexp -all -inline {\n\s*PIN (\S+)\n(.*?)\n\s*END \1\M} $text] {
+        if {![regexp {USE SIGNAL} $body]} {
+            continue
+        }
+        set rects {}
+        set layer ""
+        foreach line [split $body \n] {
+            if {[regexp {LAYER (\S+) ;} $line -> layer]} {
+                continue
+            }
+            if {$layer eq "li1" && [regexp {RECT (\S+) (\S+) (\S+) (\S+) ;} $line -> x1 y1 x2 y2]} {
+                lappend rects [list $x1 $y1 $x2 $y2]
+            }
+        }
+        lappend found $name $rects
+    }
+    return $found
+}
+
+# every li1 signal pin of every slice holds an mcon on a met1 track
+foreach lef [lsort [glob -nocomplain [file join $root build lef *.lef]]] {
+    set cell [file rootname [file tail $lef]]
+    test template-pin-access-$cell {each li1 signal pin holds an mcon on a met1 track} -body {
+        set pins [lef_signal_pins $lef $cell]
+        set blocked {}
+        dict for {pin rects} $pins {
+            set tracks {}
+            foreach rect $rects {
+                lappend tracks {*}[fraytick::mcon_tracks {*}$rect]
+            }
+            if {![llength $tracks]} {
+                lappend blocked $pin
+            }
+        }
+        list [lsort [dict keys $pins]] $blocked
+    } -result [list [lsort [concat [fraytick::char::inputs [fraytick::char::entry $cell]] \
+        [fraytick::char::outputs [fraytick::char::entry $cell]]]] {}]
+}
+
+# track access
+test template-tracks-pad {the extended gate pad holds the track at 1.19} -body {
+    fraytick::mcon_tracks 0.525 0.99 0.855 1.275
+} -result 1.190
+
+test template-tracks-short {a pad 0.005 short of the mcon's top holds no track} -body {
+    fraytick::mcon_tracks 0.525 0.99 0.855 1.27
+} -result {}
+
+test template-tracks-narrow {a strip 0.005 narrower than an mcon holds no track} -body {
+    list [fraytick::mcon_tracks 1.065 0.65 1.235 1.635] [fraytick::mcon_tracks 1.065 0.65 1.23 1.635]
+} -result {{0.850 1.190 1.530} {}}
+
+test template-tracks-above {the lowest track whose mcon clears a pad bottom} -body {
+    list [fraytick::track_above 0.99] [fraytick::track_above 1.105] [fraytick::track_above 1.11]
+} -result {1.19 1.19 1.53}
+
+test template-tracks-garbled {a rectangle that is not numbers is an error} -body {
+    fraytick::mcon_tracks 0.525 low 0.855 1.275
+} -returnCodes error -result {fraytick: rectangle '0.525 low 0.855 1.275' is not four numbers}
+
+# slice width
+test template-width-limit {58 sites fit the 27 um limit, and 59 do not} -body {
+    list [fraytick::slice_width 58] [catch {fraytick::slice_width 59} message] $message
+} -result {26.68 1 {fraytick: 59 sites make a slice 27.14 um wide, over the 27.0 um limit}}
+
+test template-width-garbled {a site count that is not a whole number is an error} -body {
+    list [catch {fraytick::slice_width 2.5}] [catch {fraytick::slice_width 0}] [catch {fraytick::slice_width {}}]
+} -result {1 1 1}
+
+# a slice whose li1 pin holds no track is refused when it is drawn
+test template-pin-refused {Magic refuses an li1 signal pin that holds no mcon on a track} -body {
+    set build [file join $scratch refused]
+    set status [catch {exec env FRAYTICK_CELL=fraytick__short_pin FRAYTICK_BUILD=$build \
+        FRAYTICK_SOURCE=[file join $root tests cases template] \
+        magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+        [file join $root scripts layout.tcl] </dev/null 2>@1} output]
+    list $status [string match "*fraytick::pin: A * holds no mcon on a met1 track*" $output] \
+        [file exists [file join $build gds fraytick__short_pin.gds]]
+} -result {1 1 0}
 
 removeDirectory template-scratch
 cleanupTests

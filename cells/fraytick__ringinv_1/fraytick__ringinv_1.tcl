@@ -9,19 +9,21 @@ fraytick::slice fraytick__ringinv_1 -sites 3 {
 
     # sources to the rails
     lassign [dict get $down diffs] source drain
-    lassign [dict get $down li_y] nli1 nli2
-    lassign [dict get $up li_y] pli1 pli2
-    fraytick::li [expr {$source - 0.085}] 0.0 [expr {$source + 0.085}] $nli1
-    fraytick::li [expr {$source - 0.085}] $pli2 [expr {$source + 0.085}] $fraytick::template::pitch
+    lassign [dict get $down li_y] nfet_bottom nfet_top
+    lassign [dict get $up li_y] pfet_bottom pfet_top
+    fraytick::li [expr {$source - 0.085}] 0.0 [expr {$source + 0.085}] $nfet_bottom
+    fraytick::li [expr {$source - 0.085}] $pfet_top [expr {$source + 0.085}] $fraytick::template::pitch
 
     # drains to the output track
-    fraytick::li [expr {$drain - 0.085}] [expr {$nli2 - 0.17}] [expr {$out + 0.085}] $nli2
-    fraytick::li [expr {$drain - 0.085}] $pli1 [expr {$out + 0.085}] [expr {$pli1 + 0.17}]
-    fraytick::li [expr {$out - 0.085}] [expr {$nli2 - 0.17}] [expr {$out + 0.085}] [expr {$pli1 + 0.17}]
+    set low [expr {$nfet_top - 0.17}]
+    set high [expr {$pfet_bottom + 0.17}]
+    fraytick::li [expr {$drain - 0.085}] $low [expr {$out + 0.085}] $nfet_top
+    fraytick::li [expr {$drain - 0.085}] $pfet_bottom [expr {$out + 0.085}] $high
+    fraytick::li [expr {$out - 0.085}] $low [expr {$out + 0.085}] $high
 
-    lassign [dict get $down pad_x] ax1 ax2
-    lassign [dict get $down pad_y] ay1 ay2
-    fraytick::pin A locali $ax1 $ay1 $ax2 $ay2 1 input signal
-    fraytick::pin Y locali [expr {$out - 0.085}] [expr {$nli2 - 0.17}] [expr {$out + 0.085}] [expr {$pli1 + 0.17}] 2 output signal
+    lassign [dict get $down pad_x] pad_left pad_right
+    lassign [dict get $down pad_y] pad_bottom pad_top
+    fraytick::pin A locali $pad_left $pad_bottom $pad_right $pad_top 1 input signal
+    fraytick::pin Y locali [expr {$out - 0.085}] $low [expr {$out + 0.085}] $high 2 output signal
     fraytick::supply_pins $width 3
 }

@@ -7,10 +7,10 @@ fraytick::slice fraytick__proof_tgpair -sites 6 {
     set pitch $fraytick::template::pitch
     lassign [dict get $left n diffs] l1 r1
     lassign [dict get $right n diffs] l2 r2
-    lassign [dict get $left n li_y] nli1 nli2
-    lassign [dict get $left p li_y] pli1 pli2
-    set low_jog [list [expr {$nli2 - 0.17}] $nli2]
-    set high_jog [list $pli1 [expr {$pli1 + 0.17}]]
+    lassign [dict get $left n li_y] nfet_bottom nfet_top
+    lassign [dict get $left p li_y] pfet_bottom pfet_top
+    set low_jog [list [expr {$nfet_top - 0.17}] $nfet_top]
+    set high_jog [list $pfet_bottom [expr {$pfet_bottom + 0.17}]]
 
     # X: left band, right band, and met1 along the top
     fraytick::li 0.185 [lindex $low_jog 0] [expr {$l1 + 0.085}] [lindex $low_jog 1]
@@ -20,7 +20,7 @@ fraytick::slice fraytick__proof_tgpair -sites 6 {
     fraytick::li 2.405 [lindex $low_jog 0] 2.575 [lindex $high_jog 1]
     fraytick::li [expr {$r2 - 0.085}] [lindex $high_jog 0] 2.575 [lindex $high_jog 1]
     foreach x [list $l1 $r2] {
-        fraytick::li [expr {$x - 0.085}] $pli2 [expr {$x + 0.085}] 2.30
+        fraytick::li [expr {$x - 0.085}] $pfet_top [expr {$x + 0.085}] 2.30
         fraytick::mcon $x 2.2 x
     }
     fraytick::m1 $l1 2.115 $r2 2.285
@@ -36,11 +36,11 @@ fraytick::slice fraytick__proof_tgpair -sites 6 {
     fraytick::m1 [expr {$l2 - 0.085}] 0.50 [expr {$l2 + 0.085}] 1.785
     fraytick::m1 $r1 1.615 [expr {$l2 + 0.085}] 1.785
 
-    lassign [dict get $left n pad_y] gy1 gy2
-    lassign [dict get $left n pad_x] gx1 gx2
-    fraytick::pin G locali $gx1 $gy1 $gx2 $gy2 1 input signal
-    lassign [dict get $right n pad_x] gx1 gx2
-    fraytick::pin GB locali $gx1 $gy1 $gx2 $gy2 2 input signal
+    lassign [dict get $left n pad_y] pad_bottom pad_top
+    lassign [dict get $left n pad_x] pad_left pad_right
+    fraytick::pin G locali $pad_left $pad_bottom $pad_right $pad_top 1 input signal
+    lassign [dict get $right n pad_x] pad_left pad_right
+    fraytick::pin GB locali $pad_left $pad_bottom $pad_right $pad_top 2 input signal
     fraytick::pin A0 locali 1.165 [lindex $low_jog 1] 1.335 [lindex $high_jog 0] 3 inout signal
     fraytick::pin A1 metal1 [expr {$l2 - 0.085}] 0.7 [expr {$l2 + 0.085}] 1.4 4 inout signal
     fraytick::pin X locali 0.185 [lindex $low_jog 1] 0.355 [lindex $high_jog 0] 5 inout signal
