@@ -2,8 +2,10 @@ package require Tcl 8.6
 package provide fraytick::spice 0.1
 
 namespace eval fraytick::spice {
-    # reads and idle polls allowed for one command, where an idle poll sleeps 1 to 16 ms
-    variable limits {lines 200000 polls 60000}
+    # Reads and idle polls allowed for one command, where an idle poll sleeps
+    # 1 to 16 ms, and the longest command in characters. The length must stay
+    # well below the terminal width that ngspice is given in start.
+    variable limits {lines 200000 polls 60000 length 20000}
 
     variable sessions
     array set sessions {}
@@ -93,6 +95,53 @@ proc fraytick::spice::verdict {records maymiss command} {
     return ""
 }
 
+# A run folder serves one session at a time. Its lock file, beside it,
+# holds the pid of the owner and is created with O_EXCL. A lock whose owner
+# no longer runs is taken over.
+proc fraytick::spice::Claim {dir} {
+    set lock $dir.lock
+    file mkdir [file dirname $dir]
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} channel options]} {
+            puts $channel [pid]
+            close $channel
+            return $lock
+        }
+        if {[lindex [dict get $options -errorcode] 1] ne "EEXIST"} {
+            Fail LOCK "cannot create $lock: $channel"
+        }
+        if {[catch {Read $lock} owner]} {
+            continue
+        }
+        if {![string is digit -strict $owner]} {
+            Fail BUSY "run folder $dir is claimed by $lock, which holds no pid: \"$owner\""
+        }
+        if {[file exists /proc/$owner]} {
+            Fail BUSY "run folder $dir is in use by process $owner"
+        }
+
+        # Another start may take over the same stale lock and claim the
+        # folder between the read above and this rename, so a lock that is
+        # moved aside and turns out not to be the stale one is put back.
+        set aside $lock.[pid]
+        if {[catch {file rename -force $lock $aside}]} {
+            continue
+        }
+        if {[Read $aside] ne $owner} {
+            catch {file link -hard $lock $aside}
+        }
+        file delete $aside
+    }
+    Fail BUSY "run folder $dir is claimed by $lock, which changed hands $attempt times"
+}
+
+proc fraytick::spice::Read {path} {
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    return $text
+}
+
 proc fraytick::spice::start {dir corner circuit args} {
     variable sessions
     variable serial
@@ -165,43 +214,56 @@ proc fraytick::spice::start {dir corner circuit args} {
     }
 
     # run folder
-    file mkdir $dir
     set dir [file normalize $dir]
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "set ng_nomodcheck"
-    puts $channel "set num_threads=1"
-    close $channel
-    set channel [open [file join $dir deck.sp] w]
-    puts $channel "* fraytick session $process $temp $vdd"
-    puts $channel ".lib \"$models\" $process"
-    puts $channel ".temp $temp"
-    puts $channel ".option rshunt=1e15"
-    puts $channel ".param vdd=$vdd"
-    puts $channel [string trimright $circuit \n]
-    puts $channel ".end"
-    close $channel
+    set lock [Claim $dir]
+    try {
+        file delete -force $dir
+        file mkdir $dir
+        set channel [open [file join $dir .spiceinit] w]
+        puts $channel "set ngbehavior=hsa"
+        puts $channel "set ng_nomodcheck"
+        puts $channel "set num_threads=1"
+        close $channel
+        set channel [open [file join $dir deck.sp] w]
+        puts $channel "* fraytick session $process $temp $vdd"
+        puts $channel ".lib \"$models\" $process"
+        puts $channel ".temp $temp"
+        puts $channel ".option rshunt=1e18"
+        puts $channel ".param vdd=$vdd"
+        puts $channel [string trimright $circuit \n]
+        puts $channel ".end"
+        close $channel
 
-    # ngspice, with stderr on a pipe of its own
-    set log [file normalize $log]
-    file mkdir [file dirname $log]
-    set logChannel [open $log w]
-    fconfigure $logChannel -buffering line
-    lassign [chan pipe] errRead errWrite
-    set command [list env -C $dir OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$dir {*}$ngspice -p 2>@ $errWrite]
-    if {[catch {open |$command r+} out]} {
-        close $errRead
-        close $errWrite
-        close $logChannel
-        Fail TOOL "cannot run ngspice: $out"
+        # ngspice, with stderr on a pipe of its own
+        set log [file normalize $log]
+        file mkdir [file dirname $log]
+        set log_channel [open $log w]
+        fconfigure $log_channel -buffering line
+        lassign [chan pipe] error_read error_write
+
+        # Readline in ngspice wraps or scrolls a command wider than the
+        # terminal, which cuts its echo, and the caller may have no terminal
+        # at all. ngspice gets a dumb terminal far wider than the length
+        # limit, and the C locale so that numbers print the same everywhere.
+        set command [list env -C $dir OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$dir \
+            TERM=dumb COLUMNS=100000 LC_ALL=C {*}$ngspice -p 2>@ $error_write]
+        if {[catch {open |$command r+} out]} {
+            close $error_read
+            close $error_write
+            close $log_channel
+            Fail TOOL "cannot run ngspice: $out"
+        }
+    } on error {message options} {
+        file delete $lock
+        return -options $options $message
     }
-    close $errWrite
+    close $error_write
     fconfigure $out -blocking 0 -buffering none -translation {auto lf} -encoding iso8859-1
-    fconfigure $errRead -blocking 0 -translation auto -encoding iso8859-1
+    fconfigure $error_read -blocking 0 -translation auto -encoding iso8859-1
 
     set token spice[incr serial]
-    set sessions($token) [dict create dir $dir out $out err $errRead pid [lindex [pid $out] 0] \
-        log $logChannel maymiss $maymiss state running reason ""]
+    set sessions($token) [dict create dir $dir lock $lock out $out errors $error_read \
+        pid [lindex [pid $out] 0] log $log_channel maymiss $maymiss state running reason ""]
     Log $token session - "ngspice [dict get $sessions($token) pid] in $dir, $process ${temp}C ${vdd}V"
 
     # wrdata writes 15 digits, and noinit drops the listing of the initial
@@ -296,16 +358,17 @@ proc fraytick::spice::stop {token} {
         return
     }
     set out [dict get $sessions($token) out]
-    set err [dict get $sessions($token) err]
+    set errors [dict get $sessions($token) errors]
     Send $token [list quit]
     set records [Collect $token [list quit] "" quit]
 
     # a blocking close waits for ngspice and reports how it ended
     fconfigure $out -blocking 1
     set status [catch {close $out} message options]
-    catch {close $err}
+    catch {close $errors}
     Log $token stopped - [expr {$status ? $message : "exit 0"}]
     close [dict get $sessions($token) log]
+    file delete [dict get $sessions($token) lock]
     dict set sessions($token) state stopped
     dict set sessions($token) reason "it was stopped"
     if {$status} {
@@ -345,6 +408,14 @@ proc fraytick::spice::Line {token text} {
 proc fraytick::spice::Command {token lines {loads 0}} {
     variable sessions
     variable marks
+    variable limits
+    set longest [dict get $limits length]
+    foreach line $lines {
+        if {[string length $line] > $longest} {
+            Fail USAGE "a command may hold $longest characters, and this one holds [string length $line]: \"[string range $line 0 59]...\""
+        }
+    }
+
     set mark fraytick_mark_[incr marks]
     set sent [concat $lines [list "echo $mark >>/dev/stderr" "echo $mark"]]
     set label [join $lines "; "]
@@ -392,7 +463,7 @@ proc fraytick::spice::Collect {token sent mark command} {
     variable sessions
     variable limits
     set out [dict get $sessions($token) out]
-    set err [dict get $sessions($token) err]
+    set errors [dict get $sessions($token) errors]
     set echoes $sent
     set records {}
     set done [dict create out 0 err 0]
@@ -401,7 +472,7 @@ proc fraytick::spice::Collect {token sent mark command} {
     set idle 0
     while {![dict get $done out] || ![dict get $done err]} {
         set got 0
-        foreach stream {out err} channel [list $out $err] {
+        foreach stream {out err} channel [list $out $errors] {
             while {![dict get $done $stream] && [gets $channel line] >= 0} {
                 incr got
                 if {[incr reads] > [dict get $limits lines]} {
@@ -430,7 +501,7 @@ proc fraytick::spice::Collect {token sent mark command} {
             set idle 0
             continue
         }
-        if {$mark ne "" && ([eof $out] || [eof $err])} {
+        if {$mark ne "" && ([eof $out] || [eof $errors])} {
             set first ""
             foreach record $records {
                 if {[lindex $record 1] eq "error"} {
@@ -458,7 +529,8 @@ proc fraytick::spice::Log {token class stream text} {
 }
 
 # After a failure ngspice is killed, because it may be in the middle of an
-# analysis, and the channels are closed without waiting.
+# analysis, and the channels are closed without waiting. The run folder is
+# released with it.
 proc fraytick::spice::Discard {token class message} {
     variable sessions
     if {[dict get $sessions($token) state] ne "running"} {
@@ -469,8 +541,9 @@ proc fraytick::spice::Discard {token class message} {
         catch {exec kill $pid}
         catch {fconfigure $out -blocking 0}
         catch {close $out}
-        catch {close $err}
+        catch {close $errors}
         catch {close $log}
+        catch {file delete $lock}
     }
     dict set sessions($token) state failed
     dict set sessions($token) reason $message

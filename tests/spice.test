@@ -99,6 +99,40 @@ proc gone {pid} {
     return 0
 }
 
+proc write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# class and message of a script's error, or ok
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [list [lindex [dict get $options -errorcode] end] $message]
+    }
+    return [list ok ""]
+}
+
+# a pid that no process can hold
+proc dead_pid {} {
+    return [lindex [read_lines /proc/sys/kernel/pid_max] 0]
+}
+
+proc lock_file {name} {
+    global runs
+    return [file normalize [file join $runs $name]].lock
+}
+
+# length and figure printed by a child tclsh whose environment holds only
+# PATH, PDK_ROOT, HOME and the settings given
+proc long_command {name length args} {
+    global env runs cases standin
+    set home [file join $runs home]
+    file mkdir $home
+    exec env -i PATH=$env(PATH) PDK_ROOT=$standin HOME=$home {*}$args \
+        [info nameofexecutable] [file join $cases long_command.tcl] [file join $runs $name] $length
+}
+
 proc read_lines {path} {
     set channel [open $path]
     set text [read $channel]
@@ -185,7 +219,7 @@ test spice-run-folder {the run folder holds the kit's initialisation and the dec
         [lindex [read_lines [file join $folder deck.sp]] end]
 } -result [list {{set ngbehavior=hsa} {set ng_nomodcheck} {set num_threads=1}} \
     [list {* fraytick session tt 25 1.8} ".lib \"[file join $standin sky130A libs.tech combined sky130.lib.spice]\" tt" \
-        {.temp 25} {.option rshunt=1e15} {.param vdd=1.8}] .end]
+        {.temp 25} {.option rshunt=1e18} {.param vdd=1.8}] .end]
 
 # One session at ss over the nfet serves the tests below, in order. The
 # kit is reached through a link that is removed once the models are in,
@@ -336,6 +370,160 @@ test spice-two-lines {a command of two lines is refused} -body {
     fraytick::spice::stop $session
     set class
 } -result USAGE
+
+# terminal and locale
+
+test spice-bare-environment {a child with only PATH, PDK_ROOT and HOME runs a 400-character alter and gets its figure} -body {
+    lassign [long_command bare 400] length figure
+    list $length [expr {abs($figure - 0.155) < 1e-6}]
+} -result {400 1}
+
+test spice-narrow-terminal {the same with TERM=xterm, no LANG and COLUMNS=40} -body {
+    lassign [long_command narrow 400 TERM=xterm COLUMNS=40] length figure
+    list $length [expr {abs($figure - 0.155) < 1e-6}]
+} -result {400 1}
+
+test spice-longest-command {a command of exactly the default length limit echoes whole} -body {
+    set longest [dict get $fraytick::spice::limits length]
+    lassign [long_command longest $longest] length figure
+    list [expr {$length == $longest}] [expr {abs($figure - 0.155) < 1e-6}]
+} -result {1 1}
+
+test spice-environment {ngspice gets its own TERM, COLUMNS and LC_ALL whatever the caller holds} -body {
+    set saved {}
+    foreach {name value} {TERM xterm COLUMNS 40 LC_ALL C.UTF-8} {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        set env($name) $value
+    }
+    try {
+        set session [standin_session environment]
+    } finally {
+        foreach name {TERM COLUMNS LC_ALL} {
+            if {[dict exists $saved $name]} {
+                set env($name) [dict get $saved $name]
+            } else {
+                unset env($name)
+            }
+        }
+    }
+    set channel [open /proc/[session_pid $session]/environ]
+    set settings [split [read $channel] \0]
+    close $channel
+    fraytick::spice::stop $session
+    lsort [lsearch -all -inline -regexp $settings {^(?:TERM|COLUMNS|LC_ALL)=}]
+} -result {COLUMNS=100000 LC_ALL=C TERM=dumb}
+
+test spice-length-inside {a command of exactly the length limit passes} -body {
+    set session [standin_session length9]
+    with_limit length 9 {
+        set output [fraytick::spice::run $session "let a = 1"]
+    }
+    fraytick::spice::stop $session
+    set output
+} -result {}
+
+test spice-length-past {a command one character past the length limit is refused unsent, and the session goes on} -body {
+    set session [standin_session length10]
+    with_limit length 9 {
+        set class [outcome {fraytick::spice::run $session "let a = 10"}]
+    }
+    fraytick::spice::run $session "let a = 10"
+    fraytick::spice::stop $session
+    list $class [llength [lsearch -all [read_lines [file join $runs length10 session.log]] "sent *let a = 10"]]
+} -result {USAGE 1}
+
+# one session a run folder
+
+test spice-busy-same-process {a second start on a busy folder fails at once, naming the folder and the pid, and the first session goes on} -body {
+    set folder [file normalize [file join $runs busy]]
+    set first [standin_session busy]
+    set serial $fraytick::spice::serial
+    lassign [failure {standin_session busy}] class message
+    set named [expr {[string first $folder $message] >= 0 && [regexp "\\m[pid]\$" $message]}]
+    set started [expr {$fraytick::spice::serial - $serial}]
+    set deck [file exists [file join $folder deck.sp]]
+    fraytick::spice::run $first "tran 10p 10n"
+    set crossing [fraytick::spice::measure $first tran t50 "when v(out)=0.9 rise=1"]
+    fraytick::spice::stop $first
+    list $class $named $started $deck [expr {abs($crossing - 1.743e-9) < 0.01 * 1.743e-9}]
+} -result {BUSY 1 0 1 1}
+
+test spice-busy-released {stop releases the folder, and a new start in it works} -body {
+    set lock [lock_file again]
+    set session [standin_session again]
+    set held [read_lines $lock]
+    fraytick::spice::stop $session
+    set released [expr {![file exists $lock]}]
+    set session [standin_session again]
+    set again [read_lines $lock]
+    fraytick::spice::stop $session
+    list [expr {$held eq [pid]}] $released [expr {$again eq [pid]}] [file exists $lock]
+} -result {1 1 1 0}
+
+test spice-busy-stale {a lock whose pid names no process is taken over} -body {
+    set lock [lock_file stale]
+    write_file $lock [dead_pid]
+    set session [standin_session stale]
+    set held [read_lines $lock]
+    fraytick::spice::stop $session
+    list [expr {$held eq [pid]}] [file exists $lock]
+} -result {1 0}
+
+test spice-busy-garbled {a lock that holds no pid fails and is left in place} -body {
+    set lock [lock_file garbledlock]
+    write_file $lock "garbled"
+    list [outcome {standin_session garbledlock}] [read_lines $lock]
+} -result {BUSY garbled}
+
+test spice-busy-child {a session held by a child process blocks a start in the parent until the child stops} -body {
+    set child [open |[list env PDK_ROOT=$standin [info nameofexecutable] [file join $cases hold_session.tcl] \
+        [file join $runs held] 2>@1] r+]
+    gets $child ready
+    lassign [failure {standin_session held}] class message
+    puts $child stop
+    flush $child
+    gets $child stopped
+    close $child
+    set session [standin_session held]
+    fraytick::spice::stop $session
+    list [lindex $ready 0] $class [regexp "\\m[lindex $ready 1]\$" $message] $stopped
+} -result {ready BUSY 1 stopped}
+
+test spice-busy-failed-run {a session that fails releases its folder} -body {
+    set lock [lock_file failed]
+    set session [standin_session failed]
+    set held [file exists $lock]
+    set class [outcome {fraytick::spice::run $session "alter vnone dc=1"}]
+    list $held $class [file exists $lock]
+} -result {1 ERROR 0}
+
+test spice-busy-broken-models {a start that stops on broken models takes over a stale lock and releases it} -body {
+    set lock [lock_file brokenlock]
+    write_file $lock [dead_pid]
+    with_root [file join $cases broken] {
+        set class [outcome {fraytick::spice::start [file join $runs brokenlock] $typical $rc}]
+    }
+    list $class [file exists $lock]
+} -result {DEAD 0}
+
+test spice-busy-bad-log {a start that cannot open its log releases the folder} -body {
+    set lock [lock_file badlog]
+    write_file $lock [dead_pid]
+    set failed [catch {standin_session badlog -log $runs}]
+    list $failed [file exists $lock]
+} -result {1 0}
+
+test spice-start-empties {start empties the folder it claims} -body {
+    set folder [file join $runs emptied]
+    file mkdir $folder
+    write_file [file join $folder vector.data] garbled
+    set session [standin_session emptied]
+    set left [file exists [file join $folder vector.data]]
+    fraytick::spice::stop $session
+    set left
+} -result 0
 
 # classifier bounds: one line just inside and one just outside each row
 
