@@ -14,7 +14,7 @@ PACKAGE := $(wildcard fraytick/*.tcl)
 CHAR := $(wildcard char/*.tcl)
 JOBS ?= 2
 
-.PHONY: all cells lef extract lib verilog test template signoff check update clean
+.PHONY: all cells lef extract lib verilog test template signoff check update clean pdk
 
 all: cells lef extract lib verilog
 
@@ -24,16 +24,26 @@ extract: $(CELLS:%=build/extracted/%.spice)
 lib: $(LIBRARIES)
 verilog: $(CELLS:%=build/verilog/%.v)
 
-# one magic process and run folder per cell
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl scripts/layout.tcl $(PACKAGE)
+# every step that starts magic, ngspice or signoff needs the kit
+pdk:
+	@if [ -z "$(PDK_ROOT)" ]; then \
+	  echo "PDK_ROOT is unset. Set it to the folder that holds sky130A." >&2; exit 1; fi
+	@if [ ! -f "$(MAGICRC)" ]; then \
+	  echo "PDK_ROOT is $(PDK_ROOT), which holds no sky130A ($(MAGICRC) is missing)." >&2; exit 1; fi
+
+# One magic process and run folder per cell. The old views are removed first, because a
+# generator that draws a slice of another name still exits 0.
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl scripts/layout.tcl $(PACKAGE) | pdk
+	rm -f build/gds/$*.gds build/lef/$*.lef build/mag/$*.mag
 	rm -rf build/run/layout-$* && mkdir -p build/run/layout-$*
-	cd build/run/layout-$* && FRAYTICK_CELL=$* FRAYTICK_BUILD=$(CURDIR)/build \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/layout.tcl </dev/null >layout.out 2>&1 \
+	cd build/run/layout-$* && FRAYTICK_CELL=$* FRAYTICK_BUILD="$(CURDIR)/build" \
+	  magic -dnull -noconsole -rcfile "$(MAGICRC)" "$(CURDIR)/scripts/layout.tcl" </dev/null >layout.out 2>&1 \
 	  || { cat layout.out; exit 1; }
-	test -s build/gds/$*.gds && test -s build/lef/$*.lef
+	test -s build/gds/$*.gds && test -s build/lef/$*.lef \
+	  || { cat build/run/layout-$*/layout.out; echo "layout: $* drew no GDS or LEF of that name" >&2; exit 1; }
 
 # signoff extract shares one output folder, so cells are extracted one at a time
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl | build/gds
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl | build/gds pdk
 	flock build/extract.lock signoff extract $(CONFIG) $*
 	test -s $@
 
@@ -42,7 +52,7 @@ build/gds:
 
 # one ngspice process per cell and corner
 define corner_rules
-build/char/$(1)/%.lib: build/extracted/%.spice build/lef/%.lef $(CHAR) fraytick/spice.tcl
+build/char/$(1)/%.lib: build/extracted/%.spice build/lef/%.lef $(CHAR) fraytick/spice.tcl | pdk
 	tclsh char/char.tcl $$* $(1)
 
 build/lib/$(LIBRARY_$(1)).lib: $(CELLS:%=build/char/$(1)/%.lib)
@@ -53,22 +63,25 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 build/verilog/%.v: cells/$$*/$$*.v build/lib/$(LIBRARY_tt).lib scripts/specify.tcl
 	tclsh scripts/specify.tcl build/lib/$(LIBRARY_tt).lib cells/$*/$*.v $@
 
-test: cells lef
+test: cells lef extract
 	tclsh tests/all.tcl
 
 # the template's transmission-gate column pair, judged for drc and lvs beside the first slices
-template: cells lef
+template: cells lef | pdk
+	rm -f build/template/gds/fraytick__proof_tgpair.gds build/template/lef/fraytick__proof_tgpair.lef \
+	  build/template/mag/fraytick__proof_tgpair.mag
 	rm -rf build/run/template && mkdir -p build/run/template
-	cd build/run/template && FRAYTICK_CELL=fraytick__proof_tgpair FRAYTICK_BUILD=$(CURDIR)/build/template \
-	  FRAYTICK_SOURCE=$(CURDIR)/tests/cases/template \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/layout.tcl </dev/null >layout.out 2>&1 \
+	cd build/run/template && FRAYTICK_CELL=fraytick__proof_tgpair FRAYTICK_BUILD="$(CURDIR)/build/template" \
+	  FRAYTICK_SOURCE="$(CURDIR)/tests/cases/template" \
+	  magic -dnull -noconsole -rcfile "$(MAGICRC)" "$(CURDIR)/scripts/layout.tcl" </dev/null >layout.out 2>&1 \
 	  || { cat layout.out; exit 1; }
+	test -s build/template/gds/fraytick__proof_tgpair.gds
 	signoff run signoff/template.toml --only drc,lvs
 
 CHECK_DIR ?= build/check
-signoff:
-	mkdir -p $(CHECK_DIR)
-	signoff run $(CONFIG) | tee $(CHECK_DIR)/signoff.out
+signoff: | pdk
+	mkdir -p "$(CHECK_DIR)"
+	signoff run $(CONFIG) | tee "$(CHECK_DIR)/signoff.out"
 
 # each step prints its time, for doc/ci.rst
 check:

@@ -1,4 +1,3 @@
-"""Print the merged shapes of chosen GDS layers of one cell: cell, layer, datatype, box in um."""
 import sys
 
 import klayout.db as db

@@ -20,17 +20,37 @@ proc specify {liberty verilog} {
     return [list ok $text]
 }
 
-# a copy of the grid library with one substitution
-proc variant {from to} {
-    global cases scratch
-    set channel [open [file join $cases grid.lib]]
+proc read_text {path} {
+    set channel [open $path]
     set text [read $channel]
     close $channel
-    set path [file join $scratch variant.lib]
+    return $text
+}
+
+proc write_text {name text} {
+    global scratch
+    set path [file join $scratch $name]
     set channel [open $path w]
-    puts -nonewline $channel [string map [list $from $to] $text]
+    puts -nonewline $channel $text
     close $channel
     return $path
+}
+
+# a copy of the grid library with substitutions, given as from to pairs
+proc variant {args} {
+    global cases
+    return [write_text variant.lib [string map $args [read_text [file join $cases grid.lib]]]]
+}
+
+# a copy of a Verilog model with substitutions
+proc model {path args} {
+    return [write_text model.v [string map $args [read_text $path]]]
+}
+
+# the lines between the specify markers
+proc block {text} {
+    regexp {// begin specify[^\n]*\n(.*)    // end specify} $text -> lines
+    return [lrange [split [string trimright $lines \n] \n] 1 end]
 }
 
 test specify-entry {rise and fall come from the 0.04 ns row and the 2 fF column} -body {
@@ -72,11 +92,65 @@ test specify-missing-library {a missing library fails} -body {
 test specify-no-markers {a model without the markers fails} -body {
     set path [file join $scratch plain.v]
     set channel [open $path w]
-    puts $channel "module fraytick__ringinv_1 (A, Y);\n  specify\n  endspecify\nendmodule"
+    puts $channel "module fraytick__ringinv_1 (A, Y);\n  input A;\n  output Y;\n  specify\n  endspecify\nendmodule"
     close $channel
     lassign [specify [file join $cases grid.lib] $path] status written
     list $status $written
 } -result {fail 0}
+
+# outputs
+proc reason {result pattern} {
+    lassign $result status written message
+    return [list $status $written [string match "*$pattern*" $message]]
+}
+
+test specify-untimed-output {an output pin whose timing group is removed fails} -body {
+    set text [read_text [file join $cases grid.lib]]
+    set removed [regsub {\n      timing \(\) \{.*?\n      \}} $text "" text]
+    list $removed {*}[reason [specify [write_text untimed.lib $text] $verilog] "pin Y * has no timing group"]
+} -result {1 fail 0 1}
+
+test specify-untimed-either {an untimed output fails whether it comes first or second} -body {
+    set path [model $verilog "output Y;" "output Y;\n    output Z;"]
+    set untimed "pin (Z) \{\n      direction : output;\n    \}\n    "
+    list [reason [specify [variant "pin (A)" "${untimed}pin (A)"] $path] "pin Z * has no timing group"] \
+        [reason [specify [variant "pin (A)" "[string map {Z Y} $untimed]pin (A)" "pin (Y)" "pin (Z)"] $path] \
+            "pin Y * has no timing group"]
+} -result {{fail 0 1} {fail 0 1}}
+
+test specify-verilog-output-missing {a Verilog output that the Liberty lacks fails} -body {
+    reason [specify [file join $cases grid.lib] [model $verilog "output Y;" "output Y;\n    output Z;"]] \
+        "Verilog output Z *"
+} -result {fail 0 1}
+
+test specify-liberty-output-missing {a Liberty output that the Verilog lacks fails} -body {
+    reason [specify [file join $cases grid.lib] [model $verilog "output Y;" "wire Y;"]] "Liberty output pin Y *"
+} -result {fail 0 1}
+
+test specify-no-output {a cell with no output gets an empty block, and an untimed output pin added to it fails} -body {
+    lassign [specify [file join $cases strap.lib] [file join $cases strap.v]] status text
+    set strap [list $status [block $text]]
+    set liberty [write_text strap-out.lib [string map [list "pg_pin (VPWR)" "pin (X) \{\n      direction : output;\n    \}\n    pg_pin (VPWR)"] \
+        [read_text [file join $cases strap.lib]]]]
+    set model [model [file join $cases strap.v] "(\n`ifdef USE_POWER_PINS\n" "(\n    X\n`ifdef USE_POWER_PINS\n    ,\n" ");\n`ifdef" ");\n    output X;\n`ifdef"]
+    list $strap [reason [specify $liberty $model] "pin X * has no timing group"]
+} -result {{ok {}} {fail 0 1}}
+
+test specify-ansi-ports {outputs declared in the module header are read, each one} -body {
+    set header "module fraytick__ringinv_1 (input A, output Y"
+    set ok [lindex [specify [file join $cases grid.lib] [model $verilog "module fraytick__ringinv_1 (" "$header);\n/*" "`endif\n);" "`endif\n*/"]] 0]
+    set extra [specify [file join $cases grid.lib] [model $verilog "module fraytick__ringinv_1 (" "$header, output wire \[1:0\] Z);\n/*" "`endif\n);" "`endif\n*/"]]
+    list $ok [reason $extra "Verilog output Z *"]
+} -result {ok {fail 0 1}}
+
+test specify-garbled-direction {a pin direction that is missing or unknown fails} -body {
+    list [reason [specify [variant "direction : output;" "direction : outptu;"] $verilog] "direction 'outptu'"] \
+        [reason [specify [variant "direction : output;" ""] $verilog] "pin Y * has no direction"]
+} -result {{fail 0 1} {fail 0 1}}
+
+test specify-garbled-declaration {an output declaration that is not one name fails} -body {
+    reason [specify [file join $cases grid.lib] [model $verilog "output Y;" "output Y Z;"]] "'Y Z'"
+} -result {fail 0 1}
 
 removeDirectory specify-scratch
 cleanupTests
