@@ -247,10 +247,11 @@ proc fraytick::char::characterise_combinational {session entry vdd} {
     set capacitance [dict create]
     foreach pin [inputs $entry] {
         foreach edge {rise fall} {
-            if {![dict exists $capacitances [list $pin $edge]]} {
-                fail "input $pin has no arc, so its capacitance was not measured"
+            set measured {}
+            if {[dict exists $capacitances [list $pin $edge]]} {
+                set measured [dict get $capacitances [list $pin $edge]]
             }
-            dict set capacitance $pin $edge [tcl::mathfunc::max {*}[dict get $capacitances [list $pin $edge]]]
+            dict set capacitance $pin $edge [pin_capacitance $pin $edge $measured]
         }
     }
 
@@ -301,6 +302,14 @@ proc fraytick::char::characterise_combinational {session entry vdd} {
     return [dict create leakage $leakage capacitance $capacitance timing $timing power $power]
 }
 
+# the greatest over the side states, so that no load is understated
+proc fraytick::char::pin_capacitance {pin edge measured} {
+    if {![llength $measured]} {
+        fail "input $pin has no arc, so its $edge capacitance was not measured"
+    }
+    return [tcl::mathfunc::max {*}$measured]
+}
+
 # 1 when every table is full, 0 when all are empty, -1 otherwise
 proc fraytick::char::filled {tables} {
     set empty 0
@@ -345,7 +354,6 @@ proc fraytick::char::characterise {cell corner_name} {
 
     package require fraytick::spice
     set folder [file join $build run char-$cell-$corner_name]
-    file delete -force $folder
     set session [fraytick::spice::start $folder \
         [dict create process [dict get $corner process] temp [dict get $corner temp] vdd [dict get $corner vdd]] \
         [circuit $entry $cell $netlist $fixtures]]

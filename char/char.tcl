@@ -9,15 +9,23 @@ if {[llength $argv] != 2} {
 }
 lassign $argv cell corner
 
+# the corner's merged library goes as soon as one of its cells is redone, and again
+# after a failure, so that a merge made meanwhile cannot outlive a failed cell
 set began [clock milliseconds]
+set library ""
 if {[catch {
     set entry [fraytick::char::entry $cell]
     fraytick::char::corner $corner
+    set library [fraytick::char::library_path $corner]
+    file delete $library
     set path [fraytick::char::fragment_path $corner $cell]
     file delete $path
     set results [fraytick::char::characterise $cell $corner]
     fraytick::char::write_file $path [fraytick::char::fragment $entry $results $corner]
 } message]} {
+    if {$library ne ""} {
+        catch {file delete $library}
+    }
     puts stderr "char: $cell $corner: $message"
     exit 1
 }

@@ -1,4 +1,7 @@
-namespace eval fraytick::char {}
+namespace eval fraytick::char {
+    # an output within this share of vdd of its final level has settled
+    variable settle_fraction 0.001
+}
 
 proc fraytick::char::check_wave {times values what} {
     if {[llength $times] < 2 || [llength $times] != [llength $values]} {
@@ -85,10 +88,7 @@ proc fraytick::char::integral {times values from to} {
 # delay and slew of one output edge, the input being a straight ramp from start;
 # a missing crossing or an output still moving at stop is a miss, not a figure
 proc fraytick::char::edge_timing {times output direction start ramp stop vdd} {
-    set settled [expr {$direction eq "rise" ? $vdd : 0.0}]
-    if {abs([value_at $times $output $stop] - $settled) > 0.001 * $vdd} {
-        return -code error -errorcode {FRAYTICK CHAR MISS} "output has not settled at [format %.4g $stop] s"
-    }
+    variable settle_fraction
     set middle [crossing $times $output [expr {0.5 * $vdd}] $direction $start $stop]
     if {$direction eq "rise"} {
         set first [crossing $times $output [expr {0.2 * $vdd}] rise $start $stop]
@@ -99,6 +99,11 @@ proc fraytick::char::edge_timing {times output direction start ramp stop vdd} {
     }
     if {$middle eq "" || $second eq ""} {
         return -code error -errorcode {FRAYTICK CHAR MISS} "no $direction crossing between [format %.4g $start] and [format %.4g $stop] s"
+    }
+
+    set settled [expr {$direction eq "rise" ? $vdd : 0.0}]
+    if {abs([value_at $times $output $stop] - $settled) > $settle_fraction * $vdd} {
+        return -code error -errorcode {FRAYTICK CHAR MISS} "output has not settled at [format %.4g $stop] s"
     }
     return [dict create delay [expr {$middle - ($start + 0.5 * $ramp)}] slew [expr {$second - $first}]]
 }

@@ -13,16 +13,30 @@ proc char_scratch {name} {
     return [file join $scratch fraytick-char-[pid]-$name]
 }
 
-# a scratch build folder holding the hand-written netlists and LEF
+# the product's own views, extracted by signoff extract or committed in lef
+proc char_extracted {cell} {
+    global root
+    set path [file join $root build extracted $cell.spice]
+    if {![file exists $path]} {
+        error "no extracted netlist $path: make extract writes it"
+    }
+    return $path
+}
+
+proc char_lef {cell} {
+    global root
+    return [file join $root lef $cell.lef]
+}
+
+# a scratch build folder holding the extracted netlists and committed LEF
 proc char_build {name {netlists {}}} {
-    global cases
     set build [char_scratch $name]
     file delete -force $build
     file mkdir [file join $build extracted] [file join $build lef]
     foreach cell {fraytick__ringinv_1 fraytick__strap_2} {
-        file copy [file join $cases $cell.lef] [file join $build lef]
+        file copy [char_lef $cell] [file join $build lef]
         if {![dict exists $netlists $cell]} {
-            dict set netlists $cell [file join $cases $cell.spice]
+            dict set netlists $cell [char_extracted $cell]
         }
         if {[dict get $netlists $cell] ne ""} {
             file copy [dict get $netlists $cell] [file join $build extracted $cell.spice]
@@ -96,6 +110,132 @@ proc char_near {value wanted tolerance} {
     return [expr {abs($value - $wanted) <= $tolerance * abs($wanted)}]
 }
 
+proc char_write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# one session on the extracted inverter at tt with five fixtures, held in the run folder
+# that char.tcl would take on a scratch build, and shared by the tests below
+proc char_inverter_session {} {
+    global char_session char_session_build
+    if {[info exists char_session]} {
+        return $char_session
+    }
+    package require fraytick::spice
+    set char_session_build [char_build session]
+    set entry [fraytick::char::entry fraytick__ringinv_1]
+    set netlist [file join $char_session_build extracted fraytick__ringinv_1.spice]
+    set char_session [fraytick::spice::start [file join $char_session_build run char-fraytick__ringinv_1-tt] \
+        [fraytick::char::corner tt] [fraytick::char::circuit $entry fraytick__ringinv_1 $netlist 5]]
+    return $char_session
+}
+
+# stub fragments of every cell at tt, made once and copied into a build of their own
+proc char_stub_fragments {name} {
+    global char_fragments
+    if {![info exists char_fragments]} {
+        set char_fragments [char_build fragments]
+        foreach cell [fraytick::char::cell_names] {
+            lassign [char_stub $char_fragments {} char.tcl $cell tt] status said
+            if {$status} {
+                error "stub run of $cell failed: $said"
+            }
+        }
+    }
+    set build [char_build $name]
+    file copy [file join $char_fragments char] $build
+    return $build
+}
+
+proc char_edit {path pattern replacement} {
+    set text [char_read $path]
+    if {![regsub $pattern $text $replacement text]} {
+        error "$path holds no match for $pattern"
+    }
+    char_write $path $text
+}
+
+# where the group opened at a brace closes
+proc char_group_end {text open} {
+    set depth 0
+    foreach span [regexp -all -indices -inline -start $open {[{}]} $text] {
+        set at [lindex $span 0]
+        if {[string index $text $at] eq "\{"} {
+            incr depth
+        } elseif {[incr depth -1] == 0} {
+            return $at
+        }
+    }
+    error "the group at $open is not closed"
+}
+
+# name and body of every group of a kind, nested or not
+proc char_groups {text kind} {
+    set found {}
+    set pattern [string map [list KIND $kind] {\mKIND \("?([^")]*)"?\) \{}]
+    foreach {whole name} [regexp -all -indices -inline $pattern $text] {
+        set open [lindex $whole 1]
+        set close [char_group_end $text $open]
+        lappend found [string range $text {*}$name] [string range $text $open+1 $close-1]
+    }
+    return $found
+}
+
+proc char_attribute {text name} {
+    if {![regexp [string map [list NAME $name] {\mNAME : ([^;]+);}] $text -> value]} {
+        return ""
+    }
+    return [string trim $value \"]
+}
+
+proc char_numbers {text name} {
+    if {![regexp [string map [list NAME $name] {\mNAME \(([^)]*)\);}] $text -> body]} {
+        error "no $name table"
+    }
+    set rows {}
+    foreach row [regexp -all -inline {"[^"]*"} $body] {
+        lappend rows [lmap value [split [string trim $row \"] ,] {string trim $value}]
+    }
+    return $rows
+}
+
+# a transition table's row at the largest slew, interpolated at a load
+proc char_transition_at {table load} {
+    set slews [lindex [char_numbers $table index_1] 0]
+    set loads [lindex [char_numbers $table index_2] 0]
+    set largest 0
+    for {set i 1} {$i < [llength $slews]} {incr i} {
+        if {[lindex $slews $i] > [lindex $slews $largest]} {
+            set largest $i
+        }
+    }
+    set row [lindex [char_numbers $table values] $largest]
+    if {$load < [lindex $loads 0] || $load > [lindex $loads end]} {
+        error "load $load lies outside the table's loads $loads"
+    }
+    for {set k 1} {$k < [llength $loads]} {incr k} {
+        if {$load <= [lindex $loads $k]} {
+            break
+        }
+    }
+    lassign [lrange $loads $k-1 $k] before after
+    lassign [lrange $row $k-1 $k] low high
+    return [expr {$low + ($high - $low) * ($load - $before) / ($after - $before)}]
+}
+
+# an arc whose transitions are 0.1 ns except at the largest slew, given in ns
+proc char_transition_arc {rise fall} {
+    set arc [dict create output Y related A sense negative_unate]
+    foreach kind {rise_transition fall_transition} last [list $rise $fall] {
+        set table [lrepeat 4 [lrepeat 5 0.1e-9]]
+        lappend table [lmap value $last {expr {$value * 1e-9}}]
+        dict set arc $kind $table
+    }
+    return $arc
+}
+
 # crossings and edges
 
 test char-crossing-inside {a crossing inside the window is found and interpolated} -body {
@@ -125,8 +265,21 @@ test char-edge-crossing-past-stop {an output that crosses just after the window 
     set times {0 1e-9 5.001e-9 6e-9 9e-9}
     set output {0 0 0.9 1.8 1.8}
     set status [catch {fraytick::char::edge_timing $times $output rise 1e-9 0.1e-9 5e-9 1.8} message options]
-    list $status [dict get $options -errorcode]
-} -result {1 {FRAYTICK CHAR MISS}}
+    list $status [dict get $options -errorcode] $message
+} -result {1 {FRAYTICK CHAR MISS} {no rise crossing between 1e-09 and 5e-09 s}}
+
+test char-edge-settled-inside {an output 0.0009 vdd short of its level at the window end has settled} -body {
+    set times {0 1e-9 1.1e-9 1.2e-9 5e-9}
+    set output [list 0 0 0.9 [expr {1.8 - 0.0009 * 1.8}] [expr {1.8 - 0.0009 * 1.8}]]
+    char_near [dict get [fraytick::char::edge_timing $times $output rise 1e-9 0.1e-9 5e-9 1.8] delay] 5e-11 1e-9
+} -result 1
+
+test char-edge-settled-past {an output 0.0011 vdd short of its level at the window end is a miss} -body {
+    set times {0 1e-9 1.1e-9 1.2e-9 5e-9}
+    set output [list 1.8 1.8 0.9 [expr {0.0011 * 1.8}] [expr {0.0011 * 1.8}]]
+    set status [catch {fraytick::char::edge_timing $times $output fall 1e-9 0.1e-9 5e-9 1.8} message options]
+    list $status [dict get $options -errorcode] $message
+} -result {1 {FRAYTICK CHAR MISS} {output has not settled at 5e-09 s}}
 
 test char-edge-already-switched {an output already past 50% at the window start is a miss} -body {
     set times {0 0.5e-9 1e-9 5e-9}
@@ -148,6 +301,60 @@ test char-slowest-descending {the slowest side state wins when it comes first} -
 test char-slowest-empty {nothing to pick from is an error} -body {
     fraytick::char::slowest {}
 } -returnCodes error -match glob -result {no candidate*}
+
+test char-pin-capacitance-ascending {the greatest capacitance over side states wins when it comes last} -body {
+    fraytick::char::pin_capacitance A rise {1.1e-15 1.3e-15}
+} -result 1.3e-15
+
+test char-pin-capacitance-descending {the greatest capacitance over side states wins when it comes first} -body {
+    fraytick::char::pin_capacitance A fall {1.3e-15 1.1e-15}
+} -result 1.3e-15
+
+test char-pin-capacitance-none {an input without a measured capacitance is an error} -body {
+    fraytick::char::pin_capacitance A rise {}
+} -returnCodes error -result {input A has no arc, so its rise capacitance was not measured}
+
+# max_capacitance against max_transition, 1.5 ns
+
+test char-max-capacitance-rise-past {a rise just past the limit at the last load sets the load, the fall inside does not} -body {
+    # 15 fF + 25 fF * 0.8 / 0.8001, rounded down
+    fraytick::char::max_capacitance Y [list [char_transition_arc {0.2 0.3 0.5 0.7 1.5001} {0.1 0.2 0.4 0.6 1.4999}]] 1.5
+} -result 0.0399968753
+
+test char-max-capacitance-fall-past {a fall just past the limit at the last load sets the load, the rise inside does not} -body {
+    fraytick::char::max_capacitance Y [list [char_transition_arc {0.1 0.2 0.4 0.6 1.4999} {0.2 0.3 0.5 0.7 1.5001}]] 1.5
+} -result 0.0399968753
+
+test char-max-capacitance-inside {transitions just inside the limit at every load give the last load} -body {
+    fraytick::char::max_capacitance Y [list [char_transition_arc {0.2 0.3 0.5 0.7 1.4999} {0.1 0.2 0.4 0.6 1.4999}]] 1.5
+} -result 0.0400000000
+
+test char-max-capacitance-arcs-ascending {the slowest arc sets the load when it comes last} -body {
+    # 15 fF + 25 fF * 0.5 / 1.0 against 15 fF + 25 fF * 0.8 / 0.8001
+    fraytick::char::max_capacitance Y [list \
+        [char_transition_arc {0.2 0.3 0.5 0.7 1.5001} {0.1 0.2 0.4 0.6 1.4}] \
+        [char_transition_arc {0.2 0.3 0.5 1.0 2.0} {0.1 0.2 0.4 0.6 1.4}]] 1.5
+} -result 0.0275
+
+test char-max-capacitance-arcs-descending {the slowest arc sets the load when it comes first} -body {
+    fraytick::char::max_capacitance Y [list \
+        [char_transition_arc {0.2 0.3 0.5 1.0 2.0} {0.1 0.2 0.4 0.6 1.4}] \
+        [char_transition_arc {0.2 0.3 0.5 0.7 1.5001} {0.1 0.2 0.4 0.6 1.4}]] 1.5
+} -result 0.0275
+
+test char-max-capacitance-first-load-past {a transition past the limit at the least load is an error} -body {
+    fraytick::char::max_capacitance Y [list [char_transition_arc {0.2 0.3 0.5 0.7 1.4} {1.5001 1.6 1.7 1.8 1.9}]] 1.5
+} -returnCodes error -result {output Y: fall_transition at the largest slew is 1.5001000000 ns at the least load, past max_transition 1.5 ns}
+
+test char-max-capacitance-short-table {a transition table short of a row is an error} -body {
+    set arc [char_transition_arc {0.2 0.3 0.5 0.7 1.4} {0.1 0.2 0.4 0.6 1.4}]
+    dict set arc rise_transition [lrange [dict get $arc rise_transition] 0 3]
+    fraytick::char::max_capacitance Y [list $arc] 1.5
+} -returnCodes error -result {output Y: the rise_transition table is not 5 by 5}
+
+test char-max-capacitance-no-arc {an output without a timing arc is an error} -body {
+    fraytick::char::max_capacitance Y {} 1.5
+} -returnCodes error -result {output Y has no timing arc to bound its load}
 
 # energy and capacitance against hand figures
 
@@ -224,8 +431,8 @@ test char-unknown-corner {a corner without an entry is an error} -body {
 
 # netlist and LEF
 
-test char-netlist-good {the hand-written inverter netlist passes} -body {
-    fraytick::char::check_netlist [file join $cases fraytick__ringinv_1.spice] fraytick__ringinv_1 \
+test char-netlist-good {the extracted inverter netlist passes} -body {
+    fraytick::char::check_netlist [char_extracted fraytick__ringinv_1] fraytick__ringinv_1 \
         [fraytick::char::entry fraytick__ringinv_1]
 } -result {}
 
@@ -235,30 +442,67 @@ test char-netlist-garbled {a netlist cut short is an error} -body {
 } -returnCodes error -match glob -result {*garbled element 'Cw0 A VGND'}
 
 test char-netlist-ports {a netlist whose ports are out of order is an error} -body {
-    fraytick::char::check_netlist [file join $cases fraytick__ringinv_1.spice] fraytick__ringinv_1 \
+    fraytick::char::check_netlist [char_extracted fraytick__ringinv_1] fraytick__ringinv_1 \
         {pins {Y output A input} supplies {VPWR VGND VPB VNB}}
 } -returnCodes error -match glob -result {*ports are 'A Y VPWR VGND VPB VNB', and fraytick__ringinv_1 needs 'Y A VPWR VGND VPB VNB'}
 
 test char-lef-width {the width comes from the LEF SIZE} -body {
-    fraytick::char::lef_width [file join $cases fraytick__ringinv_1.lef] fraytick__ringinv_1
+    fraytick::char::lef_width [char_lef fraytick__ringinv_1] fraytick__ringinv_1
 } -result 1.380
 
 test char-lef-other-macro {a LEF of another cell is an error} -body {
-    fraytick::char::lef_width [file join $cases fraytick__strap_2.lef] fraytick__ringinv_1
+    fraytick::char::lef_width [char_lef fraytick__strap_2] fraytick__ringinv_1
 } -returnCodes error -match glob -result {*no MACRO fraytick__ringinv_1}
 
 # ngspice
 
+test char-ngspice-leakage-states {every leakage state of the inverter at tt is within 1% of a separate batch run} -body {
+    # the batch run has its own deck, gmin 1e-15 S and no rshunt, and is started
+    # first so that it loads the models while the session does
+    global env
+    set folder [char_scratch leakage]
+    file delete -force $folder
+    file mkdir $folder
+    char_write [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    char_write [file join $folder leakage.sp] [join [list \
+        "* leakage of fraytick__ringinv_1 at tt, one copy per input level" \
+        ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+        ".include \"[char_extracted fraytick__ringinv_1]\"" \
+        ".temp 25" \
+        ".option gmin=1e-15" \
+        "vlow supply_low 0 1.8" \
+        "vhigh supply_high 0 1.8" \
+        "vinput input_high 0 1.8" \
+        "xlow 0 out_low supply_low 0 supply_low 0 fraytick__ringinv_1" \
+        "xhigh input_high out_high supply_high 0 supply_high 0 fraytick__ringinv_1" \
+        ".control" "op" "print i(vlow) i(vhigh)" ".endc" ".end"] \n]\n
+    set batch [open |[list env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder \
+        ngspice -b leakage.sp 2>@1] r]
+
+    set session [char_inverter_session]
+    set leakage [fraytick::char::leakage $session [fraytick::char::entry fraytick__ringinv_1] 1.8]
+    set output [read $batch]
+    close $batch
+    if {![regexp {i\(vlow\) = (\S+)} $output -> low] || ![regexp {i\(vhigh\) = (\S+)} $output -> high]} {
+        error "the batch run printed no currents: $output"
+    }
+    set reference [dict create !A [expr {-1.8 * $low}] A [expr {-1.8 * $high}]]
+    set found {}
+    dict for {state watts} $leakage {
+        lappend found $state [char_near $watts [dict get $reference $state] 0.01]
+    }
+    set found
+} -cleanup {
+    catch {close $batch}
+    file delete -force $folder
+} -result {!A 1 A 1}
+
 test char-ngspice-load-energy {in ngspice, VPWR gives C*vdd^2 and a little more to a rising 40 fF output} -body {
-    package require fraytick::spice
+    set session [char_inverter_session]
     set entry [fraytick::char::entry fraytick__ringinv_1]
-    set folder [file join $root build run char-test]
-    set session [fraytick::spice::start $folder {process tt temp 25 vdd 1.8} \
-        [fraytick::char::circuit $entry fraytick__ringinv_1 [file join $cases fraytick__ringinv_1.spice] 5]]
     set leakage [fraytick::char::leakage $session $entry 1.8]
     set arc [lindex [fraytick::char::arcs $entry] 0]
     set records [fraytick::char::run_row $session $entry $arc 0.04 4e-9 1.8 $leakage]
-    fraytick::spice::stop $session
 
     # fixture 4 carries 40 fF, whose output rises on the input's fall
     set energy [dict create]
@@ -271,10 +515,39 @@ test char-ngspice-load-energy {in ngspice, VPWR gives C*vdd^2 and a little more 
     set rising [expr {([dict get $energy fall] + $load_energy) / $load_energy}]
     set falling [expr {[dict get $energy rise] / $load_energy}]
     list [expr {$rising > 1.0 && $rising < 1.1}] [expr {abs($falling) < 0.05}]
+} -result {1 1}
+
+test char-ngspice-run-folder-in-use {a second run of the same cell and corner fails at once and names the folder in use} -body {
+    set session [char_inverter_session]
+    set folder [file normalize [file join $char_session_build run char-fraytick__ringinv_1-tt]]
+    lassign [char_exec $char_session_build char.tcl fraytick__ringinv_1 tt] status output
+
+    # the first run's session must still answer from its folder
+    fraytick::spice::run $session op
+    set current [fraytick::spice::vector $session i(vpwr_0)]
+    list $status [expr {[string first $folder $output] >= 0}] [llength $current] \
+        [file exists [file join $char_session_build char tt fraytick__ringinv_1.lib]]
+} -result {1 1 1 0}
+
+test char-ngspice-strap-leakage {the strap leaks less than 0.01 fW at tt} -body {
+    package require fraytick::spice
+    set build [char_build strap]
+    set entry [fraytick::char::entry fraytick__strap_2]
+    set session [fraytick::spice::start [file join $build run char-fraytick__strap_2-tt] [fraytick::char::corner tt] \
+        [fraytick::char::circuit $entry fraytick__strap_2 [file join $build extracted fraytick__strap_2.spice] 1]]
+    set leakage [fraytick::char::leakage $session $entry 1.8]
+    fraytick::spice::stop $session
+    list [dict keys $leakage] [expr {[dict get $leakage ""] < 1e-17}]
 } -cleanup {
     catch {fraytick::spice::stop $session}
-    file delete -force $folder
-} -result {1 1}
+    file delete -force $build
+} -result {{{}} 1}
+
+if {[info exists char_session]} {
+    catch {fraytick::spice::stop $char_session}
+    file delete -force $char_session_build
+    unset char_session
+}
 
 # the command line
 
@@ -366,6 +639,63 @@ test char-stub-never-crosses {an output that never crosses within the longest wi
     file delete -force $build
 } -result {1 1 {}}
 
+test char-stub-three-doublings {an output that needs three doublings of the window passes} -body {
+    # 31.5 ns plus 0.2 ns for the 40 fF load fits the third doubling, 32 ns
+    set build [char_build stub-three]
+    lassign [char_stub $build {delay 31.5e-9} char.tcl fraytick__ringinv_1 tt] status said
+    list $status [file exists [file join $build char tt fraytick__ringinv_1.lib]]
+} -cleanup {
+    file delete -force $build
+} -result {0 1}
+
+test char-stub-four-doublings {an output that needs a fourth doubling of the window fails} -body {
+    set build [char_build stub-four]
+    lassign [char_stub $build {delay 32.5e-9} char.tcl fraytick__ringinv_1 tt] status said
+    list $status [string match "*input A at slew 0.01 ns: * with a window of 3.2e-08 s after the ramp*" $said] \
+        [glob -nocomplain -directory [file join $build char tt] *]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 {}}
+
+test char-stub-leakage-below-zero {a leakage just below zero fails and leaves no Liberty} -body {
+    set build [char_build stub-negative]
+    lassign [char_stub $build {leak_low -1e-18} char.tcl fraytick__strap_2 tt] status said
+    list $status [string match "*negative leakage -1e-18 W from VPWR*" $said] \
+        [glob -nocomplain -directory [file join $build char tt] *]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 {}}
+
+test char-stub-leakage-zero {a leakage of zero passes} -body {
+    set build [char_build stub-zero]
+    lassign [char_stub $build {leak_low 0} char.tcl fraytick__strap_2 tt] status said
+    set text [char_read [file join $build char tt fraytick__strap_2.lib]]
+    list $status [regexp {cell_leakage_power : 0.0000000000;} $text]
+} -cleanup {
+    file delete -force $build
+} -result {0 1}
+
+test char-stub-leakage-above-zero {a leakage just above zero passes} -body {
+    set build [char_build stub-positive]
+    lassign [char_stub $build {leak_low 1e-18} char.tcl fraytick__strap_2 tt] status said
+    list $status [file exists [file join $build char tt fraytick__strap_2.lib]]
+} -cleanup {
+    file delete -force $build
+} -result {0 1}
+
+test char-stub-failure-removes-library {a failing run removes its corner's merged library and keeps the other corner's} -body {
+    set build [char_build stub-stale]
+    file mkdir [file join $build lib]
+    foreach library {fraytick__tt_025C_1v80 fraytick__ss_100C_1v60} {
+        char_write [file join $build lib $library.lib] "library (\"$library\") \{\n\}\n"
+    }
+    lassign [char_stub $build {fail_on tran*} char.tcl fraytick__ringinv_1 tt] status said
+    list $status [file exists [file join $build lib fraytick__tt_025C_1v80.lib]] \
+        [file exists [file join $build lib fraytick__ss_100C_1v60.lib]]
+} -cleanup {
+    file delete -force $build
+} -result {1 0 1}
+
 test char-merge-library {the merged library carries its header, every cell and balanced groups} -body {
     set build [char_build merge]
     foreach cell {fraytick__ringinv_1 fraytick__strap_2} {
@@ -373,12 +703,43 @@ test char-merge-library {the merged library carries its header, every cell and b
     }
     lassign [char_stub $build {} merge.tcl ss] status said
     set text [char_read [file join $build lib fraytick__ss_100C_1v60.lib]]
+    set opened [regexp -all {\{} $text]
     list $status [string match "/\\* Generated by tclsh char/merge.tcl ss*" $text] \
-        [regexp -all {\n    cell \("} $text] [regexp -all {\{} $text] [regexp -all {\}} $text] \
+        [regexp -all {\n    cell \("} $text] [expr {$opened > 0 && $opened == [regexp -all {\}} $text]}] \
         [regexp {nom_voltage : 1.6000000000;} $text] [regexp {cell \("fraytick__strap_2"\) \{\s+area : 2.5024000000;\s+dont_touch : true;} $text]
 } -cleanup {
     file delete -force $build
-} -match glob -result {0 1 2 * * 1 1}
+} -result {0 1 2 1 1 1}
+
+test char-merge-row-deleted {a fragment with a table row deleted fails the merge and leaves no library} -body {
+    set build [char_stub_fragments merge-row]
+    char_edit [file join $build char tt fraytick__ringinv_1.lib] {(values \("[^"]*", \\\n)[^\n]*\n} {\1}
+    lassign [char_exec $build merge.tcl tt] status output
+    list $status [string match "*fraytick__ringinv_1.lib: the values on line * hold 4 rows, not 5*" $output] \
+        [file exists [file join $build lib fraytick__tt_025C_1v80.lib]]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 0}
+
+test char-merge-nan {a fragment with nan in a table fails the merge and leaves no library} -body {
+    set build [char_stub_fragments merge-nan]
+    char_edit [file join $build char tt fraytick__ringinv_1.lib] {(values \(")[^,]*} {\1nan}
+    lassign [char_exec $build merge.tcl tt] status output
+    list $status [string match "*fraytick__ringinv_1.lib: the values on line * hold 'nan', which is not a finite number*" $output] \
+        [file exists [file join $build lib fraytick__tt_025C_1v80.lib]]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 0}
+
+test char-merge-extra-brace {a fragment with an extra closing brace fails the merge at that line and leaves no library} -body {
+    set build [char_stub_fragments merge-brace]
+    char_edit [file join $build char tt fraytick__ringinv_1.lib] {(cell_leakage_power : [^\n]*\n)} "\\1        \}\n"
+    lassign [char_exec $build merge.tcl tt] status output
+    list $status [string match "*fraytick__ringinv_1.lib: line 13 closes the cell group before its end*" $output] \
+        [file exists [file join $build lib fraytick__tt_025C_1v80.lib]]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 0}
 
 test char-merge-missing-cell {a missing cell file fails and leaves no library} -body {
     set build [char_build merge-missing]
@@ -405,5 +766,56 @@ test char-merge-wrong-corner {a cell file of the other corner fails the merge} -
 } -cleanup {
     file delete -force $build
 } -result {1 1 0}
+
+# the built libraries, after make lib
+
+test char-built-max-capacitance {in each built library every output's largest-slew transitions at its max_capacitance stay within max_transition} -body {
+    set missing {}
+    set over {}
+    dict for {corner conditions} $fraytick::char::corners {
+        set text [char_read [file join $root build lib [dict get $conditions library].lib]]
+        set default [char_attribute $text default_max_transition]
+        set found {}
+        foreach {cell cell_body} [char_groups $text cell] {
+            foreach {pin body} [char_groups $cell_body pin] {
+                if {[char_attribute $body direction] ne "output"} {
+                    continue
+                }
+                set limit [char_attribute $body max_transition]
+                if {$limit eq ""} {
+                    set limit $default
+                }
+                set load [char_attribute $body max_capacitance]
+                set tables 0
+                foreach {name timing} [char_groups $body timing] {
+                    foreach kind {rise_transition fall_transition} {
+                        foreach {template table} [char_groups $timing $kind] {
+                            incr tables
+                            set slew [char_transition_at $table $load]
+                            if {$slew > $limit} {
+                                lappend over "$corner $cell $pin $kind [format %.4f $slew] ns at $load pF"
+                            }
+                        }
+                    }
+                }
+                if {$tables} {
+                    lappend found "$cell $pin"
+                }
+            }
+        }
+        foreach cell [fraytick::char::cell_names] {
+            foreach output [fraytick::char::outputs [fraytick::char::entry $cell]] {
+                if {"$cell $output" ni $found} {
+                    lappend missing "$corner $cell $output"
+                }
+            }
+        }
+    }
+    list $missing $over
+} -result {{} {}}
+
+if {[info exists char_fragments]} {
+    file delete -force $char_fragments
+}
 
 cleanupTests

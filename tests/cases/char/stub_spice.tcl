@@ -1,3 +1,4 @@
+# written by hand as a stand-in for fraytick::spice in the characteriser tests
 package provide fraytick::spice 0.1
 
 namespace eval fraytick::spice {

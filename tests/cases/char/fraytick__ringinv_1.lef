@@ -1,14 +1,0 @@
-# written by hand for the characteriser tests, in the form that Magic writes
-VERSION 5.7 ;
-UNITS
-  DATABASE MICRONS 1000 ;
-END UNITS
-MACRO fraytick__ringinv_1
-  CLASS CORE ;
-  FOREIGN fraytick__ringinv_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 2.720 ;
-  SYMMETRY X Y ;
-  SITE unithd ;
-END fraytick__ringinv_1
-END LIBRARY
