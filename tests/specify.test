@@ -128,11 +128,11 @@ test specify-liberty-output-missing {a Liberty output that the Verilog lacks fai
 } -result {fail 0 1}
 
 test specify-no-output {a cell with no output gets an empty block, and an untimed output pin added to it fails} -body {
-    lassign [specify [file join $cases strap.lib] [file join $cases strap.v]] status text
+    lassign [specify [file join $cases strap.lib] [file join $root cells fraytick__strap_2 fraytick__strap_2.v]] status text
     set strap [list $status [block $text]]
     set liberty [write_text strap-out.lib [string map [list "pg_pin (VPWR)" "pin (X) \{\n      direction : output;\n    \}\n    pg_pin (VPWR)"] \
         [read_text [file join $cases strap.lib]]]]
-    set model [model [file join $cases strap.v] "(\n`ifdef USE_POWER_PINS\n" "(\n    X\n`ifdef USE_POWER_PINS\n    ,\n" ");\n`ifdef" ");\n    output X;\n`ifdef"]
+    set model [model [file join $root cells fraytick__strap_2 fraytick__strap_2.v] "(\n`ifdef USE_POWER_PINS\n" "(\n    X\n`ifdef USE_POWER_PINS\n    ,\n" ");\n`ifdef" ");\n    output X;\n`ifdef"]
     list $strap [reason [specify $liberty $model] "pin X * has no timing group"]
 } -result {{ok {}} {fail 0 1}}
 
