@@ -30,7 +30,7 @@ namespace eval fraytick::spice {
         solver     out output   {^Using (?:SPARSE 1\.3|KLU) as Direct Linear Solver$}
         rows       out output   {^No\. of Data Rows : [0-9]+$}
         progress   out progress {^ Reference value :  NUM$}
-        result     out result   {^([^\s=]+)\s+=\s+(NUM)(?:\s+(?:targ|trig|from|to|at)=\s+NUM)*$}
+        result     out result   {^([^\s=]+)\s*=\s+(NUM)(?:\s+(?:targ|trig|from|to|at)=\s+NUM)*$}
         done       out output   {^ngspice-45 done$}
         failed     out miss     {^ meas \w+ (\w+) .* failed!$}
         interval   err miss     {^Error: measure  (\w+)  \w+\(\w+\) : out of interval$}
@@ -245,7 +245,9 @@ proc fraytick::spice::start {dir corner circuit args} {
         # terminal, which cuts its echo, and the caller may have no terminal
         # at all. ngspice gets a dumb terminal far wider than the length
         # limit, and the C locale so that numbers print the same everywhere.
-        set command [list env -C $dir OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$dir \
+        # Its history goes to the run folder, because a shared history file
+        # grows the prompt's line number and with it the echo.
+        set command [list env -C $dir OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$dir HOME=$dir \
             TERM=dumb COLUMNS=100000 LC_ALL=C {*}$ngspice -p 2>@ $error_write]
         if {[catch {open |$command r+} out]} {
             close $error_read
@@ -398,6 +400,11 @@ proc fraytick::spice::Line {token text} {
     set text [string trim $text]
     if {$text eq "" || [regexp {[\n\r]} $text]} {
         Fail USAGE "a command must be one line: \"$text\""
+    }
+
+    # readline takes a tab as completion and other control characters as edits
+    if {[regexp {[\x00-\x1f\x7f]} $text]} {
+        Fail USAGE "a command may hold no control character: \"$text\""
     }
     return $text
 }

@@ -389,7 +389,7 @@ test spice-longest-command {a command of exactly the default length limit echoes
     list [expr {$length == $longest}] [expr {abs($figure - 0.155) < 1e-6}]
 } -result {1 1}
 
-test spice-environment {ngspice gets its own TERM, COLUMNS and LC_ALL whatever the caller holds} -body {
+test spice-environment {ngspice gets its own TERM, COLUMNS, LC_ALL and HOME whatever the caller holds} -body {
     set saved {}
     foreach {name value} {TERM xterm COLUMNS 40 LC_ALL C.UTF-8} {
         if {[info exists env($name)]} {
@@ -412,8 +412,24 @@ test spice-environment {ngspice gets its own TERM, COLUMNS and LC_ALL whatever t
     set settings [split [read $channel] \0]
     close $channel
     fraytick::spice::stop $session
-    lsort [lsearch -all -inline -regexp $settings {^(?:TERM|COLUMNS|LC_ALL)=}]
-} -result {COLUMNS=100000 LC_ALL=C TERM=dumb}
+    lsort [lsearch -all -inline -regexp $settings {^(?:TERM|COLUMNS|LC_ALL|HOME)=}]
+} -result [list COLUMNS=100000 HOME=[file join $runs environment] LC_ALL=C TERM=dumb]
+
+test spice-control-character {a command holding a tab is refused before it is sent, and the session goes on} -body {
+    set session [standin_session tab]
+    set class [outcome {fraytick::spice::run $session "echo a\tb"}]
+    set output [fraytick::spice::run $session "let a = 1"]
+    fraytick::spice::stop $session
+    list $class $output
+} -result {USAGE {}}
+
+test spice-long-measure-name {a measure of 20 characters or more, printed with no space before =, returns its figure} -body {
+    set session [standin_session longname]
+    fraytick::spice::run $session "tran 10p 10n"
+    set value [fraytick::spice::measure $session tran crossing_of_the_output "when v(out)=0.9 rise=1"]
+    fraytick::spice::stop $session
+    expr {abs($value - 1.743e-9) < 0.01 * 1.743e-9}
+} -result 1
 
 test spice-length-inside {a command of exactly the length limit passes} -body {
     set session [standin_session length9]
