@@ -103,12 +103,13 @@ proc fraytick::char::supply_power {session vdd} {
     return $power
 }
 
-# leakage per input state, W; the default gmin of 1e-12 S across every junction
-# adds pA to figures of fA to pA, so the operating points are taken at 1e-15 S
-# and the default is put back for the transients
+# Leakage per input state, W. ngspice puts gmin across every junction, which at
+# the default 1e-12 S adds pA to figures of fA to pA, and at 1e-15 S still added
+# 3 fW (6%) to the inverter with A low at tt. The operating points are taken at
+# 1e-18 S, and the default is put back for the transients.
 proc fraytick::char::leakage {session entry vdd} {
     set found [dict create]
-    fraytick::spice::run $session "option gmin=1e-15"
+    fraytick::spice::run $session "option gmin=1e-18"
     foreach state [states [inputs $entry]] {
         hold $session [levels $state $vdd]
         fraytick::spice::run $session op

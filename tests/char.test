@@ -457,7 +457,7 @@ test char-lef-other-macro {a LEF of another cell is an error} -body {
 # ngspice
 
 test char-ngspice-leakage-states {every leakage state of the inverter at tt is within 1% of a separate batch run} -body {
-    # the batch run has its own deck, gmin 1e-15 S and no rshunt, and is started
+    # the batch run has its own deck, gmin 1e-18 S and no rshunt, and is started
     # first so that it loads the models while the session does
     global env
     set folder [char_scratch leakage]
@@ -469,7 +469,7 @@ test char-ngspice-leakage-states {every leakage state of the inverter at tt is w
         ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
         ".include \"[char_extracted fraytick__ringinv_1]\"" \
         ".temp 25" \
-        ".option gmin=1e-15" \
+        ".option gmin=1e-18" \
         "vlow supply_low 0 1.8" \
         "vhigh supply_high 0 1.8" \
         "vinput input_high 0 1.8" \
