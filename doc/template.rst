@@ -18,7 +18,7 @@ Boundary                          prBoundary (235/4) from (0, 0) to (width, 2.72
 VGND rail                         met1 0.48 wide centred on y = 0, li1 0.17 wide under it
 VPWR rail                         met1 0.48 wide centred on y = 2.72, li1 0.17 wide under it
 Rail contacts                     an mcon on every vertical track, x = 0.23 + 0.46 k
-Signal pins                       li1, each holding an mcon on a met1 track, which no OBS covers
+Signal pins                       li1, each holding an mcon on a track crossing, which no OBS covers
 Body pins                         VPB on nwell and VNB on the substrate, tied only by the strap
 nwell                             y 1.305 to 2.91, x -0.19 to width + 0.19
 nsdm                              y -0.19 to 1.015, full width
@@ -90,12 +90,14 @@ met1 that it draws between the rails, and leaves every other track to structures
 router.
 
 OpenROAD reaches an li1 pin through an mcon, so every li1 signal pin must hold a 0.17 square
-centred on a track, that is li1 from the track - 0.085 to the track + 0.085 and at least 0.17
-wide. The gate pad alone, from 0.99 to 1.16, lies between the tracks at 0.85 and 1.19, and a
+centred where a vertical track (x = 0.23 + 0.46 k) crosses a horizontal met1 track, that is
+li1 from 0.085 below to 0.085 above the crossing in both directions. The gate pad alone, from 0.99 to 1.16, lies between the tracks at 0.85 and 1.19, and a
 dense probe block of ring stages among kit cells needed two rip-up iterations to clear met1
 shorts beside it, because the router landed between the two tracks. ``fraytick::column``
 therefore draws every gate pad up to 1.275, and ``fraytick::pin`` refuses an li1 signal pin
-that holds no such square.
+that holds no such square. A gate on a vertical track then offers the crossing at y = 1.19.
+The middle band of a transmission-gate column pair lies between two vertical tracks and
+cannot be widened onto one within li1 spacing, so a pin there is made on a met1 pad.
 
 ==========================  ============================  =====================================
 Cell                        met1 between the rails        Pin access
@@ -112,7 +114,7 @@ Proof of the columns
 ``fraytick__ringinv_1`` is one complementary column. ``tests/cases/template`` holds a
 transmission-gate column pair, ``fraytick__proof_tgpair``: two gates that share X, drawn by
 the generators with the rules above, with X on the outer li1 bands and met1 along the top, A0
-on li1 through the middle band and A1 on met1. ``make template`` draws it and runs
+on li1 through the middle band with its pin on a met1 pad, and A1 on met1. ``make template`` draws it and runs
 ``signoff run signoff/template.toml --only drc,lvs`` on it and on the first two slices, which
 judges Magic's full rules, the kit's KLayout deck and netgen LVS. In the CI run of commit
 bb14cfa recorded in ``doc/ci.rst``, drc passed 3 of 3 items and lvs 6 of 6. The run does not

@@ -59,27 +59,29 @@ namespace eval fraytick {
         return $width
     }
 
-    # the horizontal met1 tracks whose mcon fits inside the rectangle
-    proc mcon_tracks {x1 y1 x2 y2} {
+    # crossings of a vertical track and a horizontal met1 track where an mcon fits inside the rectangle
+    proc mcon_sites {x1 y1 x2 y2} {
         foreach value [list $x1 $y1 $x2 $y2] {
             if {![string is double -strict $value]} {
                 error "fraytick: rectangle '$x1 $y1 $x2 $y2' is not four numbers"
             }
         }
         set half [expr {$template::mcon / 2.0}]
+        set columns {}
+        for {set k 0} {[set x [track_x $k]] - $half <= $x2} {incr k} {
+            if {$x - $half >= $x1 - 1e-9 && $x + $half <= $x2 + 1e-9} {
+                lappend columns $x
+            }
+        }
         set found {}
-        if {$x2 - $x1 < $template::mcon - 1e-9} {
-            return $found
-        }
-        for {set k 0} {1} {incr k} {
-            set y [expr {$template::first_met1_track + $k * $template::track}]
-            if {$y - $half > $y2} {
-                return $found
-            }
+        for {set k 0} {[set y [expr {$template::first_met1_track + $k * $template::track}]] - $half <= $y2} {incr k} {
             if {$y - $half >= $y1 - 1e-9 && $y + $half <= $y2 + 1e-9} {
-                lappend found [format %.3f $y]
+                foreach x $columns {
+                    lappend found [format "%.3f %.3f" $x $y]
+                }
             }
         }
+        return $found
     }
 
     # the lowest horizontal met1 track whose mcon lies wholly above y

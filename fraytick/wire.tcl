@@ -92,10 +92,10 @@ proc fraytick::boundary {width} {
 }
 
 # A port label over a rectangle of the named layer. The router reaches an li1 pin through an
-# mcon on a met1 track, so an li1 signal pin must hold one.
+# mcon on a met1 track, so an li1 signal pin must hold one where a vertical track crosses it.
 proc fraytick::pin {name layer x1 y1 x2 y2 index class use} {
-    if {$layer eq "locali" && $use eq "signal" && ![llength [mcon_tracks $x1 $y1 $x2 $y2]]} {
-        error "fraytick::pin: $name ($x1 $y1 $x2 $y2) holds no mcon on a met1 track"
+    if {$layer eq "locali" && $use eq "signal" && ![llength [mcon_sites $x1 $y1 $x2 $y2]]} {
+        error "fraytick::pin: $name ($x1 $y1 $x2 $y2) holds no mcon on a track crossing"
     }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.1 0 0 0 c $layer

@@ -101,18 +101,18 @@ proc lef_signal_pins {path cell} {
     return $found
 }
 
-# every li1 signal pin of every slice holds an mcon on a met1 track
+# every li1 signal pin of every slice holds an mcon on a track crossing
 foreach lef [lsort [glob -nocomplain [file join $root build lef *.lef]]] {
     set cell [file rootname [file tail $lef]]
-    test template-pin-access-$cell {each li1 signal pin holds an mcon on a met1 track} -body {
+    test template-pin-access-$cell {each li1 signal pin holds an mcon on a track crossing} -body {
         set pins [lef_signal_pins $lef $cell]
         set blocked {}
         dict for {pin rects} $pins {
-            set tracks {}
+            set sites {}
             foreach rect $rects {
-                lappend tracks {*}[fraytick::mcon_tracks {*}$rect]
+                lappend sites {*}[fraytick::mcon_sites {*}$rect]
             }
-            if {![llength $tracks]} {
+            if {![llength $sites]} {
                 lappend blocked $pin
             }
         }
@@ -122,24 +122,28 @@ foreach lef [lsort [glob -nocomplain [file join $root build lef *.lef]]] {
 }
 
 # track access
-test template-tracks-pad {the extended gate pad holds the track at 1.19} -body {
-    fraytick::mcon_tracks 0.525 0.99 0.855 1.275
-} -result 1.190
+test template-sites-pad {the extended gate pad holds the crossing at 0.69, 1.19} -body {
+    fraytick::mcon_sites 0.525 0.99 0.855 1.275
+} -result {{0.690 1.190}}
 
-test template-tracks-short {a pad 0.005 short of the mcon's top holds no track} -body {
-    fraytick::mcon_tracks 0.525 0.99 0.855 1.27
+test template-sites-short {a pad 0.005 short of the mcon's top holds no crossing} -body {
+    fraytick::mcon_sites 0.525 0.99 0.855 1.27
 } -result {}
 
-test template-tracks-narrow {a strip 0.005 narrower than an mcon holds no track} -body {
-    list [fraytick::mcon_tracks 1.065 0.65 1.235 1.635] [fraytick::mcon_tracks 1.065 0.65 1.23 1.635]
-} -result {{0.850 1.190 1.530} {}}
+test template-sites-narrow {a strip 0.005 narrower than an mcon holds no crossing} -body {
+    list [fraytick::mcon_sites 1.065 0.65 1.235 1.635] [fraytick::mcon_sites 1.065 0.65 1.23 1.635]
+} -result {{{1.150 0.850} {1.150 1.190} {1.150 1.530}} {}}
+
+test template-sites-off-track {a strip between two vertical tracks holds no crossing} -body {
+    list [fraytick::mcon_sites 1.165 0.82 1.335 1.465] [fraytick::mcon_sites 1.06 0.82 1.24 1.465]
+} -result {{} {{1.150 1.190}}}
 
 test template-tracks-above {the lowest track whose mcon clears a pad bottom} -body {
     list [fraytick::track_above 0.99] [fraytick::track_above 1.105] [fraytick::track_above 1.11]
 } -result {1.19 1.19 1.53}
 
-test template-tracks-garbled {a rectangle that is not numbers is an error} -body {
-    fraytick::mcon_tracks 0.525 low 0.855 1.275
+test template-sites-garbled {a rectangle that is not numbers is an error} -body {
+    fraytick::mcon_sites 0.525 low 0.855 1.275
 } -returnCodes error -result {fraytick: rectangle '0.525 low 0.855 1.275' is not four numbers}
 
 # slice width
@@ -152,13 +156,13 @@ test template-width-garbled {a site count that is not a whole number is an error
 } -result {1 1 1}
 
 # a slice whose li1 pin holds no track is refused when it is drawn
-test template-pin-refused {Magic refuses an li1 signal pin that holds no mcon on a track} -body {
+test template-pin-refused {Magic refuses an li1 signal pin that holds no mcon on a track crossing} -body {
     set build [file join $scratch refused]
     set status [catch {exec env FRAYTICK_CELL=fraytick__short_pin FRAYTICK_BUILD=$build \
         FRAYTICK_SOURCE=[file join $root tests cases template] \
         magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
         [file join $root scripts layout.tcl] </dev/null 2>@1} output]
-    list $status [string match "*fraytick::pin: A * holds no mcon on a met1 track*" $output] \
+    list $status [string match "*fraytick::pin: A * holds no mcon on a track crossing*" $output] \
         [file exists [file join $build gds fraytick__short_pin.gds]]
 } -result {1 1 0}
 

@@ -41,8 +41,12 @@ fraytick::slice fraytick__proof_tgpair -sites 6 {
     fraytick::pin G locali $pad_left $pad_bottom $pad_right $pad_top 1 input signal
     lassign [dict get $right n pad_x] pad_left pad_right
     fraytick::pin GB locali $pad_left $pad_bottom $pad_right $pad_top 2 input signal
-    fraytick::pin A0 locali 1.165 [lindex $low_jog 1] 1.335 [lindex $high_jog 0] 3 inout signal
     fraytick::pin A1 metal1 [expr {$l2 - 0.085}] 0.7 [expr {$l2 + 0.085}] 1.4 4 inout signal
-    fraytick::pin X locali 0.185 [lindex $low_jog 1] 0.355 [lindex $high_jog 0] 5 inout signal
+    fraytick::pin X metal1 $l1 2.115 $r2 2.285 5 inout signal
+
+    # the middle band lies between vertical tracks, so A0 is reached on a met1 pad
+    fraytick::mcon 1.25 1.19 x
+    fraytick::m1 1.065 1.075 1.435 1.305
+    fraytick::pin A0 metal1 1.065 1.075 1.435 1.305 3 inout signal
     fraytick::supply_pins $width 6
 }
