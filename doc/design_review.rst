@@ -63,14 +63,34 @@ architecture, findings R1 to R12.
      - yes
    * - R3
      - With the delayed clock cut, the shadow latch clock is a net of gates
-       only. The operating point fails and ngspice leaves the net near
-       0.75 V, so the row that fails depends on the solver.
+       only. The operating point fails and ngspice leaves the net between
+       the rails, so the row that fails depends on the solver. On an
+       inverter pair whose input touches only gates, at ss 100 C, gmin and
+       source stepping fail and the input is left at 0.727 V.
      - medium
-     - ``rshunt=1e15`` in the signoff configuration and in the project's
-       sessions holds the net at 0 V and adds 1.6 fA at 1.6 V. The fault
-       names ``errdff_err_past_window``.
+     - ``rshunt=1e18`` in the signoff configuration and in the project's
+       sessions holds the net at 0 V, and the inverter pair's input settles
+       at 0 V with it. The fault names ``errdff_err_past_window``. The first
+       fix used 1e15, which was too low. A shunt adds vdd squared over its
+       value at every node held at vdd, 3.24 fW a node at tt with 1e15. On
+       the ring-oscillator stage with its input low at tt it added 25.9 fW
+       to the 58.5 fW of an operating point with no shunt (44%). It was
+       also the whole leakage figure of the strap, because the strap has no
+       device (vdd squared over 1e15 is 3.24 fW at tt and 2.56 fW at ss).
+       With 1e18 the stage gives 58.5 fW. The runs use schematic decks and
+       gmin 1e-15 S, which the characteriser's leakage used until the fifth
+       review:
+
+       ::
+
+          mkdir -p build/run/review-r3 && cd build/run/review-r3 && \
+          printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit && \
+          for deck in pair leakage; do
+            (echo "source ../../../tests/cases/review/rshunt_$deck.spice"; \
+             cat ../../../tests/cases/review/rshunt.ctl) | OMP_NUM_THREADS=1 ngspice -p > $deck.log 2>&1
+          done; grep '^shunt' pair.log leakage.log
      - The two cut-clock fault entries (LVS and the spec row)
-     - no
+     - run yes, entries no
    * - R4
      - A CI script that fails only on a last line of SIGNOFF FAIL or SIGNOFF
        ERROR passes when ``signoff`` is missing, crashes or times out.
@@ -392,19 +412,30 @@ input held) or 0.095 pA (switched) and its drain junction 1.03 pA. At 0 V the
 hvt pfet's channel carries 0.066 pA (held) or 0.068 pA (switched), and its
 drain takes 1.11 pA of junction current and 0.59 pA of GIDL. With the data
 device off, the inner stack node sits at 1.8 mV (nfet side) or 1.5988 V (pfet
-side), so the stack effect that the case relies on does not appear. The net
-1.77 pA into a low node gives 2 fF x 0.16 V / 1.77 pA = 181 us by hand,
-against 191 us simulated. With ngspice's default gmin of 1e-12 S, the switched
-cases give 198 us (high) and 98 us (low).
+side), so the stack effect that the case relies on does not appear. With
+ngspice's default gmin of 1e-12 S, the switched cases give 198 us (high) and
+98 us (low).
+
+The hand figure needs the node's own capacitance as well as the 2 fF load. A
+1 MHz small-signal run on the forced copy, with the data input low, gives
+0.696 fF at 0 V, falling from 0.714 fF at -0.108 V to 0.678 fF at 0.052 V.
+The operating point at 0 V splits it into the drain junctions of the clocked
+nfet (0.356 fF) and pfet (0.201 fF), their gate overlaps (0.100 and
+0.030 fF) and the nfet's intrinsic drain term (0.008 fF). The net 1.77 pA
+into a low node then gives 2.696 fF x 0.16 V / 1.77 pA = 244 us by hand,
+which is 28% above the 191 us simulated. The hand figure of 181 us given
+before used the 2 fF load alone. The capacitance run was added after
+5b1d534.
 
 ::
 
    mkdir -p build/run/review-3 && cd build/run/review-3 && \
    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit && \
-   for run in retention retention_gmin leakage; do
+   for run in retention retention_gmin leakage capacitance; do
      (echo "source ../../../tests/cases/review/c2mos_retention.spice"; \
       cat ../../../tests/cases/review/c2mos_$run.ctl) | OMP_NUM_THREADS=1 ngspice -p > $run.log 2>&1
-   done; grep -E '^(case|settled|drift|leakage|[iv@].* = )' retention.log retention_gmin.log leakage.log
+   done; grep -E '^(case|settled|drift|leakage|capacitance|[iv@].* = )' \
+     retention.log retention_gmin.log leakage.log capacitance.log
 
 Case 4, hold against CLKD
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -446,8 +477,14 @@ psdm.1 faults where a strap with swapped device implants met a slice. The
 examination drew mixed rows flipped about both rails with the kit's
 ``inv_1``, ``tapvpwrvgnd_1``, ``fill_1`` and ``dfxtp_1``, and found the
 kit's DRC deck clean on them, and simulated schematic decks at both corners.
-Its layouts and decks were scratch files and are not kept in the project, so
-the figures below cannot be rerun from it. The covering tests are.
+
+The mixed rows were scratch layouts that the project does not keep, so the
+DRC item counts taken from them are withdrawn. The examination's own decks
+were not kept either. The figures below come from decks and scripts written
+since, which are in ``tests/cases/review/``. Run N ran in
+``build/run/review-3N/`` with the same ``.spiceinit`` as the second review's
+runs, and the commands start from the project root. Where a figure differs
+from the one first quoted, the text says so.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +501,7 @@ the figures below cannot be rerun from it. The covering tests are.
        generator pfet gets an island of 0.51 by 0.78 um and the strap gets no
        hvtp at all. That recreates the corner contact the change removes: a
        cell with hvtp beside one without, in a row flipped about VPWR, gave
-       four hvtp.1 and hvtp.2 items at the corner.
+       hvtp.1 and hvtp.2 items at the corner.
      - medium
      - Every slice, the strap included, writes the hvtp band from y 1.25 to
        2.72 um across its width as a Magic mask hint, as it does nsdm and
@@ -477,9 +514,10 @@ the figures below cannot be rerun from it. The covering tests are.
      - The wider pull-up exception rests on a setup figure that did not
        reproduce. A schematic 22-device TG flop with every device 0.42/0.15
        and hvt pull-ups, 6 fF on Q and 0.04 ns slews, needs a falling-D setup
-       of 25 ps (50 ps with a 10% push-out) at ss, against the 160 ps that
-       the plan quotes. Rising-D setup is -10 ps, and hold is 45 ps (falling)
-       and -10 ps (rising). At tt setup is 25 and -5 ps.
+       of 40 ps (75 ps with a 10% push-out) at ss, against the 160 ps that
+       the plan quotes. Rising-D setup is -10 ps, and hold is 30 ps (rising
+       D) and -20 ps (falling D). At tt setup is 25 ps (falling D) and
+       -10 ps (rising D).
      - low
      - A pull-up in the input path is widened only where the extracted
        setup or hold measures above 0.75 step, and the datasheet then gives
@@ -487,17 +525,444 @@ the figures below cannot be rerun from it. The covering tests are.
      - Setup and hold table of ``tgdff`` on the extracted netlist
      - no
 
-These cases held: the template's well and implant edges equal those of the
-kit's cells, 439 of the kit's 446 hd cells carry hvtp over exactly 1.25 to
-2.72 um, and the kit's tap has the strap's implant edges. With the device
-edges swapped in the strap, the deck gave 17 nsdm.1 and 16 psdm.1 items. Cut
-back to 1.305 um, the nwell encloses pfet diffusion at 1.485 um by exactly the
-0.18 um minimum. At ss, 1.6 V, 100 C, a 0.42/0.15 hvt pfet leaks 2.3 pA
-against 121 pA standard-vt, and a NAND-enabled ring of 20 inverters runs at
-283 MHz with hvt pull-ups against 374 MHz standard-vt, for 155.9 against
-157.4 fJ a cycle, so the ring's 100 MHz row keeps its margin. The schematic
-TG flop's CLK to Q at ss is 384 ps (falling D) and 434 ps (rising D) with 6 fF,
-more than twice the 160 ps step, which the window of ``errdff`` and the time at
-which ERR is read must allow for. Straps inserted by count do not keep the
-28 um spacing when slice widths differ, so ``fraytick::assemble`` must insert
-them by accumulated width and put one at each end of a row.
+These cases held. The template's well and implant edges equal those of the
+kit's cells, and the kit's tap has the strap's implant edges. Cut back to
+1.305 um, the nwell encloses pfet diffusion at 1.485 um by exactly the
+0.18 um minimum. Straps inserted by count do not keep the 28 um spacing when
+slice widths differ, so ``fraytick::assemble`` must insert them by
+accumulated width and put one at each end of a row.
+
+Run 1, hvtp of the kit's cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The script reads the kit's hd GDS and compares the merged hvtp of each cell
+with its standard-cell outline (areaid.standardc). 439 of the 446 cells carry
+exactly one hvtp rectangle from y = 1.25 to 2.72 um across their full width,
+which is the band every slice draws. The other seven are the double-height
+level shifters (``lpflow_lsbuf_lh_isowell`` and
+``lpflow_lsbuf_lh_hl_isowell``), whose hvtp runs from 1.25 to 4.19 um.
+``$PYTHON_EXE`` names a Python that has the klayout module.
+
+::
+
+   mkdir -p build/run/review-31 && cd build/run/review-31 && \
+   $PYTHON_EXE ../../../tests/cases/review/kit_hvtp.py \
+     $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds > kit_hvtp.log 2>&1; \
+   cat kit_hvtp.log
+
+Run 2, flop setup, hold and CLK to Q
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck is the schematic ``tgdff`` of the second review's case 2 with 6 fF
+on Q, at ss (100 C, 1.6 V) and at tt (25 C, 1.8 V). CLK and D are straight
+ramps of 0.04 ns from 20 to 80%. A first CLK edge at 1 ns loads the opposite
+value into Q, and the edge at 3 ns is the one measured. In a setup sweep, D
+moves to the new value at the swept time before the CLK mid-point. In a hold
+sweep, D moves to the new value at 2.2 ns and back at the swept time after
+the CLK mid-point. The swept time runs in 5 ps steps from 250 to -100 ps
+(setup) or from 200 to -150 ps (hold), with one transient a point and a 5 ps
+step limit.
+
+A point passes when Q is past 90% of its swing toward the captured value at a
+fixed time after the CLK mid-point and is still there 1.5 ns after it. The
+fixed time is 1 ns for the plain figures. For the push-out figures it is 1.1
+times the time to 90% with D moved at 2.2 ns. Each figure is the least swept
+time that passes together with every larger time of its sweep, and the D edge
+named is the swept one. A negative setup lets D move after the CLK mid-point,
+and a negative hold lets it move before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D edge
+     - Setup
+     - Setup, 10% push-out
+     - Hold
+     - Hold, 10% push-out
+   * - ss
+     - falling
+     - 40 ps
+     - 75 ps
+     - -20 ps
+     - -15 ps
+   * - ss
+     - rising
+     - -10 ps
+     - 0 ps
+     - 30 ps
+     - 45 ps
+   * - tt
+     - falling
+     - 25 ps
+     - 40 ps
+     - -10 ps
+     - -10 ps
+   * - tt
+     - rising
+     - -10 ps
+     - -5 ps
+     - 20 ps
+     - 30 ps
+
+With D settled, CLK to Q (mid-point to mid-point) is 447 ps with Q falling and
+481 ps with Q rising at ss, and 255 and 287 ps at tt. At ss this is more than
+twice the 160 ps step, which the window of ``errdff`` and the time at which
+ERR is read must allow for. The figures first quoted for ss were a falling-D
+setup of 25 ps (50 ps with a 10% push-out), holds of 45 and -10 ps, and CLK
+to Q of 384 and 434 ps, and the rising-D setup first quoted for tt was
+-5 ps. These runs do not reproduce them, and the table replaces them.
+
+::
+
+   mkdir -p build/run/review-32 && cd build/run/review-32 && \
+   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit && \
+   for corner in ss tt; do
+     (echo "source ../../../tests/cases/review/tgdff_timing_$corner.spice"; \
+      cat ../../../tests/cases/review/tgdff_timing.ctl) | OMP_NUM_THREADS=1 ngspice -p > timing_$corner.log 2>&1
+   done; tclsh ../../../tests/cases/review/tgdff_timing.tcl timing_ss.log timing_tt.log
+
+Run 3, pull-up leakage
+~~~~~~~~~~~~~~~~~~~~~~
+
+The deck holds one off 0.42/0.15 pfet of each kind at ss, 100 C, with gate,
+source and bulk at 1.6 V and the drain at 0 V. With gmin at 1e-15 S, the
+drain currents are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up
+     - Channel
+     - Drain junction
+     - GIDL
+     - Drain current
+   * - hvt
+     - 0.068 pA
+     - 1.11 pA
+     - 0.59 pA
+     - 1.77 pA
+   * - standard-vt
+     - 119.3 pA
+     - 1.00 pA
+     - 0.53 pA
+     - 120.9 pA
+
+With the default gmin of 1e-12 S, another 1.6 pA flows across each drain
+junction, and the drain currents are 3.37 and 122.5 pA. The hvt figure first
+quoted, 2.3 pA, matches neither run.
+
+::
+
+   mkdir -p build/run/review-33 && cd build/run/review-33 && \
+   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit && \
+   (echo "source ../../../tests/cases/review/pfet_leakage.spice"; \
+    cat ../../../tests/cases/review/pfet_leakage.ctl) | OMP_NUM_THREADS=1 ngspice -p > pfet_leakage.log 2>&1; \
+   grep -E '^leakage|\] = ' pfet_leakage.log
+
+Run 4, ring oscillator
+~~~~~~~~~~~~~~~~~~~~~~
+
+The deck is the ring of ``fraytick__ringosc`` drawn as a schematic: one NAND2
+enable stage and 20 inverters in a loop (21 inversions), and one more
+inverter buffering OUT. Every device is 0.42/0.15, there is no wiring
+capacitance, and OUT is unloaded. It runs at ss, 100 C, 1.6 V, once with hvt
+and once with standard-vt pull-ups, and EN rises at 1 ns. The frequency is
+taken over the ten periods from the sixth to the sixteenth rising edge of OUT,
+and the energy of a cycle is the charge drawn from VPWR over those periods
+times 1.6 V, divided by ten.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-ups
+     - Frequency
+     - Energy a cycle
+   * - hvt
+     - 377 MHz
+     - 109.0 fJ
+   * - standard-vt
+     - 495 MHz
+     - 110.7 fJ
+
+The figures first quoted were 283 against 374 MHz for 155.9 against 157.4 fJ.
+Their decks are not kept, so the difference cannot be traced. Both put the
+hvt ring at 0.76 of the standard-vt frequency for about the same energy a
+cycle. The ring's 100 MHz row keeps its margin, although the wiring
+capacitance that the deck leaves out will lower the frequency.
+
+::
+
+   mkdir -p build/run/review-34 && cd build/run/review-34 && \
+   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit && \
+   for vt in hvt svt; do
+     (echo "source ../../../tests/cases/review/ringosc_$vt.spice"; \
+      cat ../../../tests/cases/review/ringosc.ctl) | OMP_NUM_THREADS=1 ngspice -p > ringosc_$vt.log 2>&1
+   done; grep '^ring' ringosc_hvt.log ringosc_svt.log
+
+Fourth review
+-------------
+
+The first two slices, the ngspice session and the characteriser were examined
+as built, and eleven cases were raised against them in an issue. Each case
+below was repaired with a test that fails on the code before the repair, which
+was seen by running the new test against a worktree of commit b205e9a, or
+against a scratch copy with the one old line put back where the old code had
+already passed. The figures come from the committed Liberty of commit e41154f,
+made by ``make lib``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 32 17 8
+
+   * - 
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Exists
+   * - 1
+     - With the inverter's LEF moved away, ``tclsh tests/all.tcl`` reported
+       a test file error, then 138 passed and 0 failed, and exited 0. An
+       error planted halfway through a test file also exited 0.
+     - high
+     - The runner fails when a file raises, stops before
+       ``cleanupTests``, calls ``exit``, or runs fewer tests than the
+       ``test`` commands written in it, so every loop must run once.
+     - ``tests/runner.test`` on the files of ``tests/cases/runner/``
+     - yes
+   * - 2
+     - With TERM or LANG unset, readline in ngspice scrolled or wrapped
+       any command wider than 80 columns, the echo of the characteriser's
+       130-character ``alter`` came back cut, and the run stopped.
+     - high
+     - ngspice is started with ``TERM=dumb``, ``COLUMNS=100000`` and
+       ``LC_ALL=C`` whatever the caller holds, and a command longer than
+       20,000 characters is refused before it is sent.
+     - ``spice-bare-environment``, ``spice-narrow-terminal``,
+       ``spice-environment``, ``spice-longest-command``,
+       ``spice-length-inside`` and ``spice-length-past``
+     - yes
+   * - 3
+     - The settle tolerance, the doubling limit, the capacitance pick over
+       side states, the negative-leakage guard and the leakage gmin could
+       each be changed without a test failing, and the test of a crossing
+       past the window end was caught by the settling check instead.
+     - medium
+     - Each limit has a case just inside and just past it, the pick is a
+       procedure tested with unequal values in both orders, leakage is
+       compared with a separate batch run, and ``edge_timing`` looks for
+       the crossing before the settling.
+     - ``char-edge-settled-*``, ``char-stub-three-doublings``,
+       ``char-stub-four-doublings``, ``char-pin-capacitance-*``,
+       ``char-stub-leakage-*``, ``char-ngspice-leakage-states`` and
+       ``char-edge-crossing-past-stop``
+     - yes
+   * - 4
+     - The 1e15 shunt was part of every leakage figure. The strap, which
+       has no device, leaked 3.24 fW at tt, and the inverter with A low
+       read 84.5 fW against 58.5 fW with no shunt.
+     - medium
+     - The shunt is 1e18 in the sessions and in signoff's
+       ``[spice] options`` (first review, R3). The inverter with A low then
+       read 58.5 fW at tt, and the strap 0.0032 fW. The fifth review's case
+       2 moved the leakage gmin as well.
+     - ``char-ngspice-leakage-states`` (every state within 1% of an
+       operating point with no shunt) and ``char-ngspice-strap-leakage``
+       (below 0.01 fW)
+     - yes
+   * - 5
+     - ``max_capacitance`` was the last load of the grid, so at ss the
+       inverter's rise transition at 40 fF was 1.603 ns against a
+       ``max_transition`` of 1.5 ns.
+     - medium
+     - ``max_capacitance`` is the load at which the slowest transition at
+       the largest input slew reaches ``max_transition``, interpolated and
+       never extrapolated. At ss it is now 37.1 fF, and at tt 40 fF.
+     - ``char-max-capacitance-*`` and ``char-built-max-capacitance``,
+       which reads both built libraries
+     - yes
+   * - 6
+     - The merge passed a fragment with a table row deleted or ``nan`` in a
+       table, and its test matched both brace counts with ``*``.
+       ``scripts/specify.tcl`` wrote an empty block for an output with no
+       timing group.
+     - medium
+     - The merge requires every ``values`` table to hold the full 5 x 5
+       grid of finite numbers and the cell group to close on its last line.
+       Specify fails on an untimed output and on an output that Liberty and
+       Verilog do not both declare.
+     - ``char-merge-row-deleted``, ``char-merge-nan``,
+       ``char-merge-extra-brace``, ``char-merge-library`` and
+       ``specify-*``
+     - yes
+   * - 7
+     - A stale GDS counted as built when a generator drew a slice of another
+       name. A path holding a space broke ``make``. An unset PDK_ROOT gave
+       an error about a missing generator procedure. A merged library
+       outlived a failed cell. Two runs of one cell and corner shared a run
+       folder.
+     - medium
+     - The layout rule removes the cell's views before Magic runs, the
+       project path is quoted, ``make`` and ``scripts/layout.tcl`` name
+       PDK_ROOT when the kit is not loaded, each characteriser run removes
+       its corner's merged library, and a session claims its run folder
+       with a lock file.
+     - ``build-*``, ``char-stub-failure-removes-library``,
+       ``char-ngspice-run-folder-in-use`` and ``spice-busy-*``
+     - yes
+   * - 8
+     - The inverter's A pad spanned li1 y 0.99 to 1.16, between the met1
+       tracks at 0.85 and 1.19, and a dense routed probe block needed two
+       rip-up iterations to clear met1 shorts beside it.
+     - medium
+     - Every gate pad is drawn up to 1.275, so that it holds an mcon on the
+       track at 1.19, and ``fraytick::pin`` refuses an li1 signal pin that
+       holds none (Slice template, Met1 tracks). The inverter was redrawn
+       and passed signoff's drc, abutment, lvs, lef, logic and arcs checks.
+     - ``template-pin-access-*``, ``template-tracks-*`` and
+       ``template-pin-refused``. Whether the router now lands on the track
+       is for the routed block to show.
+     - tests yes, block no
+   * - 9
+     - ``fraytick::li_wire``, ``template::track``, ``strap_every_um`` and
+       ``widest_slice_um`` were read by nothing, so the 27 um limit was not
+       enforced. The inverter netlist that the characteriser's tests
+       simulated used a standard-vt pull-up.
+     - low
+     - ``li_wire`` and ``strap_every_um`` are removed, the track pitch
+       serves the pin rule, and ``fraytick::slice_width`` refuses more than
+       58 sites. The tests simulate the netlists in ``build/extracted``
+       that ``signoff extract`` writes, and ``make test`` builds them first.
+     - ``template-width-limit``, and the ``char-ngspice-*`` tests
+     - yes
+   * - 10
+     - The third review quoted figures whose decks were not kept, and the
+       hand figure of case 3 of the second review left out the node's own
+       capacitance.
+     - low
+     - The decks and scripts are in ``tests/cases/review/`` with their
+       commands in the third review, the figures that they do not
+       reproduce are replaced, and the DRC item counts of scratch layouts
+       are withdrawn. The hand figure of case 3 is now 244 us, 28% above
+       the simulation.
+     - The commands of the third review and of case 3, and
+       ``tests/review.test`` for the two scripts that read their output
+     - yes
+   * - 11
+     - Files opened with a summary of their use, and some names were
+       abbreviations.
+     - low
+     - The touched files were reworded. Style is not tested.
+     - none
+     - no test
+
+Fifth review
+------------
+
+The repairs of the fourth review changed the template (the gate pad and the
+pin rule, the enforced slice width), the shunt, ``max_capacitance`` and the
+session's environment. The changed plan was examined with only the
+requirements beside it. The examination drew scratch columns from the kit's
+generators and ran Magic's full rules and the kit's KLayout deck on them,
+simulated schematic decks at both corners, and ran ngspice in pipe mode. Its
+scratch files are not kept in the project, so the table gives only figures
+from the project's own runs and tests, each with its run, and hand figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 32 17 8
+
+   * - 
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Exists
+   * - 1
+     - A leakage bound of 1% against a run with no shunt cannot hold for a
+       cell whose true leakage is zero or at the noise floor. The strap,
+       which has no device, reads 0.0032 fW at tt in the committed Liberty
+       against 0 with no shunt, and a decap of gate capacitors leaks at the
+       floor of the solver's arithmetic.
+     - medium
+     - Holds in part. The strap is held to 0.01 fW alone, and the 1% bound
+       applies to figures above it. The decap is not drawn yet, and its
+       test must take the same floor.
+     - ``char-ngspice-strap-leakage``, and the decap's test
+     - strap yes, decap no
+   * - 2
+     - ngspice puts gmin across every junction, so gmin 1e-15 S adds
+       vdd squared times 1e-15 at each reverse-biased junction, the error
+       that the shunt was changed for. A comparison at the same gmin cannot
+       see it.
+     - medium
+     - Holds. Leakage and its reference operating point are both taken at
+       1e-18 S. With A low at tt, the committed Liberty gives 58.5 fW at
+       1e-15 (commit e41154f) and 55.3 fW at 1e-18 (commit aa1cdbd), so
+       1e-15 read 6% high.
+     - ``char-ngspice-leakage-states``, which fails with the
+       characteriser at 1e-15 (seen on a scratch copy)
+     - yes
+   * - 3
+     - The generator draws nwell 0.31 below the pull-up diffusion, so two
+       columns 1.38 apart leave nwell tabs 0.29 apart against the 1.27 of
+       nwell.2a.
+     - high
+     - Does not hold for the template as built. ``fraytick::slice`` cuts
+       the generator's nwell back to y = 1.305 across the slice, and the
+       column pair and the inverter pass Magic's full rules and the kit's
+       deck, the inverter also in every abutment.
+     - ``make template`` (drc of the column pair) and signoff's drc and
+       abutment
+     - yes
+   * - 4
+     - A fixed terminal still cuts an echo. The usable width is COLUMNS
+       less the prompt, whose line number comes from a history file that
+       every session in HOME shares and grows. A tab in a command is taken
+       by readline as completion. A measure named with 20 characters or
+       more prints with no space before ``=``, which the session's table
+       did not read.
+     - low
+     - Holds. The 20,000-character limit lies far inside 100,000 columns.
+       ngspice now gets the run folder as HOME, a command holding a control
+       character is refused before it is sent, and the result row reads a
+       name with no space before ``=``. On the code before this a tab held
+       the session until its poll limit.
+     - ``spice-environment``, ``spice-control-character``,
+       ``spice-long-measure-name`` and the classifier's line cases
+     - yes
+   * - 5
+     - A lock file made with O_EXCL survives a session killed with
+       ``kill -9`` and refuses every later start.
+     - low
+     - Does not hold. The lock holds the owner's pid, and a lock whose
+       process is gone is taken over.
+     - ``spice-busy-stale``
+     - yes
+   * - 6
+     - The pin check looked only for a horizontal track, while the template
+       puts signal pins on the vertical tracks too. A gate at x = 0.46
+       passed with no mcon site on a vertical track.
+     - low
+     - Holds. ``fraytick::pin`` now requires an mcon site on a crossing of
+       a vertical and a horizontal track. The middle band of a
+       transmission-gate column pair lies between two vertical tracks, and
+       moving its strip onto one breaks li1 spacing to the neighbouring
+       contacts, so the column pair now labels A0 on a met1 pad. The
+       transmission-gate cells must do the same.
+     - ``template-sites-*``, ``template-pin-access-*`` and
+       ``template-pin-refused``
+     - yes
+
+The examination found the extended pad clean in single, abutted and flipped
+columns with an mcon on the track at 1.19, a met1 landing and met1 on the
+neighbouring tracks, and found the slice width figures (58 sites for 26.68 um,
+59 for 27.14 um) and a gate-only net at 0 V with 1e18 as the plan states. Its
+layouts and decks are not kept, and the project's own covering runs are the
+drc and abutment checks of the built slices, ``make template``,
+``template-width-limit`` and the first review's R3 command. A met1 landing on
+a pad must be wider than tall, because one 0.29 tall would come within 0.125
+of the neighbouring tracks against the 0.14 of m1.2. Linear interpolation of a
+convex transition curve puts ``max_capacitance`` below the true crossing, so
+the rule errs on the safe side.
