@@ -117,5 +117,5 @@ the generators with the rules above, with X on the outer li1 bands and met1 alon
 on li1 through the middle band with its pin on a met1 pad, and A1 on met1. ``make template`` draws it and runs
 ``signoff run signoff/template.toml --only drc,lvs`` on it and on the first two slices, which
 judges Magic's full rules, the kit's KLayout deck and netgen LVS. In the CI run of commit
-bb14cfa recorded in ``doc/ci.rst``, drc passed 3 of 3 items and lvs 6 of 6. The run does not
+c7a8d73 recorded in ``doc/ci.rst``, drc passed 3 of 3 items and lvs 6 of 6. The run does not
 judge the pair's LEF, abutment or timing, because the pair is no library cell.

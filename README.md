@@ -20,11 +20,14 @@ listed in `signoff/pending`.
 ## Building
 
     make          # every view into build/
+    make test     # the project's tcltest cases, on the built views and extracted netlists
     make check    # make, the project's tests, and the signoff run
 
 `make update` copies rebuilt LEF, Liberty and Verilog over the committed views. The build needs
 Magic 8.3, ngspice 45, netgen, KLayout, OpenSTA and Yosys on the PATH, tclsh 8.6 with tcllib,
-and `PDK_ROOT` naming a folder that holds sky130A.
+and `PDK_ROOT` naming a folder that holds sky130A. The test run (`tclsh tests/all.tcl`) fails
+when a test file stops early or runs fewer tests than it holds, and prints the misses that
+`signoff/pending` lists as `tests:` rows.
 
 ## Sign-off
 
