@@ -60,7 +60,7 @@ build/lib/$(LIBRARY_$(1)).lib: $(CELLS:%=build/char/$(1)/%.lib)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
-build/verilog/%.v: cells/$$*/$$*.v build/lib/$(LIBRARY_tt).lib scripts/specify.tcl
+build/verilog/%.v: cells/$$*/$$*.v build/lib/$(LIBRARY_tt).lib scripts/specify.tcl scripts/liberty.tcl
 	tclsh scripts/specify.tcl build/lib/$(LIBRARY_tt).lib cells/$*/$*.v $@
 
 test: cells lef extract

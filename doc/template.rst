@@ -91,9 +91,8 @@ router.
 
 OpenROAD reaches an li1 pin through an mcon, so every li1 signal pin must hold a 0.17 square
 centred where a vertical track (x = 0.23 + 0.46 k) crosses a horizontal met1 track, that is
-li1 from 0.085 below to 0.085 above the crossing in both directions. The gate pad alone, from 0.99 to 1.16, lies between the tracks at 0.85 and 1.19, and a
-dense probe block of ring stages among kit cells needed two rip-up iterations to clear met1
-shorts beside it, because the router landed between the two tracks. ``fraytick::column``
+li1 from 0.085 below to 0.085 above the crossing in both directions. The gate pad alone, from 0.99 to 1.16, lies between the tracks at 0.85 and 1.19, so an
+mcon on it would put met1 between the two tracks and crowd both. ``fraytick::column``
 therefore draws every gate pad up to 1.275, and ``fraytick::pin`` refuses an li1 signal pin
 that holds no such square. A gate on a vertical track then offers the crossing at y = 1.19.
 The middle band of a transmission-gate column pair lies between two vertical tracks and

@@ -6,6 +6,7 @@ set root [file dirname $here]
 set cases [file join $here cases char]
 lappend auto_path $root
 source [file join $root char library.tcl]
+source [file join $root scripts liberty.tcl]
 
 proc char_scratch {name} {
     global env
@@ -157,61 +158,21 @@ proc char_edit {path pattern replacement} {
     char_write $path $text
 }
 
-# where the group opened at a brace closes
-proc char_group_end {text open} {
-    set depth 0
-    foreach span [regexp -all -indices -inline -start $open {[{}]} $text] {
-        set at [lindex $span 0]
-        if {[string index $text $at] eq "\{"} {
-            incr depth
-        } elseif {[incr depth -1] == 0} {
-            return $at
-        }
-    }
-    error "the group at $open is not closed"
-}
-
-# name and body of every group of a kind, nested or not
-proc char_groups {text kind} {
-    set found {}
-    set pattern [string map [list KIND $kind] {\mKIND \("?([^")]*)"?\) \{}]
-    foreach {whole name} [regexp -all -indices -inline $pattern $text] {
-        set open [lindex $whole 1]
-        set close [char_group_end $text $open]
-        lappend found [string range $text {*}$name] [string range $text $open+1 $close-1]
-    }
-    return $found
-}
-
-proc char_attribute {text name} {
-    if {![regexp [string map [list NAME $name] {\mNAME : ([^;]+);}] $text -> value]} {
-        return ""
-    }
-    return [string trim $value \"]
-}
-
-proc char_numbers {text name} {
-    if {![regexp [string map [list NAME $name] {\mNAME \(([^)]*)\);}] $text -> body]} {
-        error "no $name table"
-    }
-    set rows {}
-    foreach row [regexp -all -inline {"[^"]*"} $body] {
-        lappend rows [lmap value [split [string trim $row \"] ,] {string trim $value}]
-    }
-    return $rows
-}
-
 # a transition table's row at the largest slew, interpolated at a load
 proc char_transition_at {table load} {
-    set slews [lindex [char_numbers $table index_1] 0]
-    set loads [lindex [char_numbers $table index_2] 0]
+    set slews [liberty::numbers $table index_1]
+    set loads [liberty::numbers $table index_2]
+    set values [liberty::numbers $table values]
+    if {[llength $values] != [llength $slews] * [llength $loads]} {
+        error "the table holds [llength $values] values for [llength $slews] slews and [llength $loads] loads"
+    }
     set largest 0
     for {set i 1} {$i < [llength $slews]} {incr i} {
         if {[lindex $slews $i] > [lindex $slews $largest]} {
             set largest $i
         }
     }
-    set row [lindex [char_numbers $table values] $largest]
+    set row [lrange $values [expr {$largest * [llength $loads]}] [expr {($largest + 1) * [llength $loads] - 1}]]
     if {$load < [lindex $loads 0] || $load > [lindex $loads end]} {
         error "load $load lies outside the table's loads $loads"
     }
@@ -774,22 +735,22 @@ test char-built-max-capacitance {in each built library every output's largest-sl
     set over {}
     dict for {corner conditions} $fraytick::char::corners {
         set text [char_read [file join $root build lib [dict get $conditions library].lib]]
-        set default [char_attribute $text default_max_transition]
+        set default [liberty::attribute $text default_max_transition]
         set found {}
-        foreach {cell cell_body} [char_groups $text cell] {
-            foreach {pin body} [char_groups $cell_body pin] {
-                if {[char_attribute $body direction] ne "output"} {
+        foreach {cell cell_body} [concat {*}[liberty::groups $text cell]] {
+            foreach {pin body} [concat {*}[liberty::groups $cell_body pin]] {
+                if {[liberty::attribute $body direction] ne "output"} {
                     continue
                 }
-                set limit [char_attribute $body max_transition]
+                set limit [liberty::attribute $body max_transition]
                 if {$limit eq ""} {
                     set limit $default
                 }
-                set load [char_attribute $body max_capacitance]
+                set load [liberty::attribute $body max_capacitance]
                 set tables 0
-                foreach {name timing} [char_groups $body timing] {
+                foreach {name timing} [concat {*}[liberty::groups $body timing]] {
                     foreach kind {rise_transition fall_transition} {
-                        foreach {template table} [char_groups $timing $kind] {
+                        foreach {template table} [concat {*}[liberty::groups $timing $kind]] {
                             incr tables
                             set slew [char_transition_at $table $load]
                             if {$slew > $limit} {
