@@ -347,18 +347,23 @@ proc fraytick::char::characterise {cell corner_name} {
     check_netlist $netlist $cell $entry
     set width [lef_width [file join $build lef $cell.lef] $cell]
 
+    package require fraytick::spice
+    set folder [file join $build run char-$cell-$corner_name]
+    set transients 0
     switch -- [dict get $entry kind] {
-        combinational { set fixtures [llength $fraytick::char::loads] }
-        physical { set fixtures 1 }
+        combinational { set circuit [circuit $entry $cell $netlist [llength $fraytick::char::loads]] }
+        physical { set circuit [circuit $entry $cell $netlist 1] }
+        flipflop {
+            set results [characterise_flipflop $entry $cell $netlist $corner $folder]
+            return [dict merge $results [dict create cell $cell corner $corner_name \
+                area [expr {$width * $fraytick::template::pitch}]]]
+        }
         default { fail "cell $cell: no characterisation for kind '[dict get $entry kind]'" }
     }
 
-    package require fraytick::spice
-    set folder [file join $build run char-$cell-$corner_name]
     set session [fraytick::spice::start $folder \
         [dict create process [dict get $corner process] temp [dict get $corner temp] vdd [dict get $corner vdd]] \
-        [circuit $entry $cell $netlist $fixtures]]
-    set transients 0
+        $circuit]
     try {
         set results [characterise_[dict get $entry kind] $session $entry [dict get $corner vdd]]
     } on error {message options} {

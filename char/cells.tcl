@@ -9,3 +9,20 @@ fraytick::char::cell fraytick__strap_2 {
     supplies {VPWR VGND}
     dont_use 1
 }
+
+fraytick::char::cell fraytick__tgmux2_1 {
+    kind combinational
+    pins {A0 input A1 input S input X output}
+    function {X (S&A1)|(!S&A0)}
+}
+
+# storage nodes take the level of the stored state or of the master, so that
+# each leakage state can be held in an operating point
+fraytick::char::cell fraytick__tgdff_1 {
+    kind flipflop
+    pins {D input CLK input Q output}
+    function {Q IQ}
+    clock CLK
+    next_state D
+    storage {m1 master m2 !master m3 master s1 !state s2 state s3 !state}
+}

@@ -37,7 +37,8 @@ proc fraytick::char::corner {name} {
 proc fraytick::char::cell {name body} {
     variable cells
     variable supplies
-    set entry [dict create kind combinational pins {} function {} supplies $supplies dont_use 0]
+    set entry [dict create kind combinational pins {} function {} supplies $supplies dont_use 0 \
+        clock {} next_state {} storage {}]
     if {[llength $body] % 2} {
         fail "cell $name: its entry is not a list of keys and values"
     }
@@ -287,6 +288,6 @@ proc fraytick::char::lef_width {path cell} {
     return $width
 }
 
-foreach part {waves bench liberty cells} {
+foreach part {waves bench sequential liberty cells} {
     source [file join $fraytick::char::here $part.tcl]
 }

@@ -2,6 +2,9 @@
 set slew_ns 0.04
 set load_pf 0.002
 
+# constraints at this data and clock slew
+set constraint_slew_ns 0.01
+
 proc fail {message} {
     puts stderr "specify: $message"
     exit 1
@@ -86,29 +89,105 @@ proc check_outputs {cell cell_body verilog} {
     }
 }
 
+# one entry of a table of one index
+proc line_entry {table slew} {
+    set index1 [numbers $table index_1]
+    set values [numbers $table values]
+    if {[llength $values] != [llength $index1]} {
+        fail "table has [llength $values] values for [llength $index1] slews"
+    }
+    set position [lsearch -real -exact $index1 $slew]
+    if {$position < 0} {
+        fail "slew $slew ns is not on the table's grid"
+    }
+    return [lindex $values $position]
+}
+
+proc one_table {timing_body kind where} {
+    set tables [groups $timing_body $kind]
+    if {[llength $tables] != 1} {
+        fail "$where has [llength $tables] $kind tables"
+    }
+    return [lindex $tables 0 1]
+}
+
 proc specify_lines {cell_body} {
-    global slew_ns load_pf
-    set lines {}
+    global slew_ns load_pf constraint_slew_ns
+    # the ff group names two variables, which groups does not read
+    set next_state ""
+    if {[regexp -indices {\mff\s*\([^)]*\)\s*\{} $cell_body match]} {
+        set next_state [attribute [group_body $cell_body [lindex $match 0]] next_state]
+    }
+    set paths [dict create]
+    set checks {}
     foreach pin [groups $cell_body pin] {
-        lassign $pin output body
+        lassign $pin name body
+        set constraints [dict create]
         foreach timing [groups $body timing] {
             set timing_body [lindex $timing 1]
             set related [attribute $timing_body related_pin]
             if {$related eq ""} {
-                fail "a timing group of pin $output has no related_pin"
+                fail "a timing group of pin $name has no related_pin"
             }
-            set delays {}
-            foreach kind {cell_rise cell_fall} {
-                set tables [groups $timing_body $kind]
-                if {[llength $tables] != 1} {
-                    fail "pin $output from $related has [llength $tables] $kind tables"
+            set type [attribute $timing_body timing_type]
+            set where "pin $name from $related"
+            switch -- $type {
+                "" - combinational - rising_edge {
+                    set delays {}
+                    foreach kind {cell_rise cell_fall} {
+                        lappend delays [format %.4f [entry [one_table $timing_body $kind $where] $slew_ns $load_pf]]
+                    }
+                    if {$type eq "rising_edge"} {
+                        if {![regexp {^\w+$} $next_state]} {
+                            fail "$where is edge-triggered, and the cell has no ff group with a plain next_state"
+                        }
+                        set path "(posedge $related => ($name +: $next_state))"
+                    } else {
+                        set path "($related => $name)"
+                    }
+
+                    # a path of both senses (a select) takes the slower of each edge
+                    if {[dict exists $paths $path]} {
+                        set delays [lmap old [dict get $paths $path] new $delays {format %.4f [expr {max($old, $new)}]}]
+                    }
+                    dict set paths $path $delays
                 }
-                lappend delays [format %.4f [entry [lindex $tables 0 1] $slew_ns $load_pf]]
+                setup_rising - hold_rising {
+                    foreach {kind edge} {rise_constraint posedge fall_constraint negedge} {
+                        set table [one_table $timing_body $kind $where]
+                        dict set constraints $edge $type [format %.4f [entry $table $constraint_slew_ns $constraint_slew_ns]]
+                    }
+                    dict set constraints related $related
+                }
+                min_pulse_width {
+                    foreach {kind edge} {rise_constraint posedge fall_constraint negedge} {
+                        set width [line_entry [one_table $timing_body $kind $where] $constraint_slew_ns]
+                        lappend checks "    \$width($edge $related, [format %.4f $width]);"
+                    }
+                }
+                default {
+                    fail "$where has timing_type '$type', which has no specify form here"
+                }
             }
-            lappend lines "    ($related => $output) = ([join $delays {, }]);"
+        }
+        foreach edge {posedge negedge} {
+            if {![dict exists $constraints $edge]} {
+                continue
+            }
+            foreach type {setup_rising hold_rising} {
+                if {![dict exists $constraints $edge $type]} {
+                    fail "pin $name has no [string map {_rising ""} $type] for its $edge"
+                }
+            }
+            lappend checks "    \$setuphold(posedge [dict get $constraints related], $edge $name,\
+                [dict get $constraints $edge setup_rising], [dict get $constraints $edge hold_rising]);"
         }
     }
-    return $lines
+    set lines {}
+    dict for {path delays} $paths {
+        lappend lines "    $path = ([join $delays {, }]);"
+    }
+    return [concat $lines $checks]
 }
 
 if {[llength $argv] != 3} {
@@ -143,6 +222,9 @@ if {$first < 0 || $last < $first} {
 }
 set text [string range $verilog 0 [expr {$first + [string length $begin]}]]
 append text "    // from [file tail $liberty_path] at $slew_ns ns input slew and $load_pf pF load\n"
+if {[regexp {\$(setuphold|width)} [join $lines]]} {
+    append text "    // constraints at $constraint_slew_ns ns clock and data slews\n"
+}
 foreach line $lines {
     append text $line \n
 }

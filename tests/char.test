@@ -29,11 +29,21 @@ proc char_lef {cell} {
     return [file join $root lef $cell.lef]
 }
 
-# a scratch build folder holding the extracted netlists and committed LEF
-proc char_build {name {netlists {}}} {
+# a scratch build folder holding the extracted netlists and committed LEF of the
+# cells that the stub session serves, and for a merge, stand-in cell files of the others
+proc char_build {name {netlists {}} {merge 0}} {
+    global cases
     set build [char_scratch $name]
     file delete -force $build
     file mkdir [file join $build extracted] [file join $build lef]
+    if {$merge} {
+        foreach corner {tt ss} {
+            file mkdir [file join $build char $corner]
+            foreach path [glob -directory [file join $cases fragments $corner] *.lib] {
+                file copy $path [file join $build char $corner]
+            }
+        }
+    }
     foreach cell {fraytick__ringinv_1 fraytick__strap_2} {
         file copy [char_lef $cell] [file join $build lef]
         if {![dict exists $netlists $cell]} {
@@ -137,8 +147,8 @@ proc char_inverter_session {} {
 proc char_stub_fragments {name} {
     global char_fragments
     if {![info exists char_fragments]} {
-        set char_fragments [char_build fragments]
-        foreach cell [fraytick::char::cell_names] {
+        set char_fragments [char_build fragments {} 1]
+        foreach cell {fraytick__ringinv_1 fraytick__strap_2} {
             lassign [char_stub $char_fragments {} char.tcl $cell tt] status said
             if {$status} {
                 error "stub run of $cell failed: $said"
@@ -146,6 +156,7 @@ proc char_stub_fragments {name} {
         }
     }
     set build [char_build $name]
+    file delete -force [file join $build char]
     file copy [file join $char_fragments char] $build
     return $build
 }
@@ -658,7 +669,7 @@ test char-stub-failure-removes-library {a failing run removes its corner's merge
 } -result {1 0 1}
 
 test char-merge-library {the merged library carries its header, every cell and balanced groups} -body {
-    set build [char_build merge]
+    set build [char_build merge {} 1]
     foreach cell {fraytick__ringinv_1 fraytick__strap_2} {
         char_stub $build {} char.tcl $cell ss
     }
@@ -670,7 +681,7 @@ test char-merge-library {the merged library carries its header, every cell and b
         [regexp {nom_voltage : 1.6000000000;} $text] [regexp {cell \("fraytick__strap_2"\) \{\s+area : 2.5024000000;\s+dont_touch : true;} $text]
 } -cleanup {
     file delete -force $build
-} -result {0 1 2 1 1 1}
+} -result {0 1 4 1 1 1}
 
 test char-merge-row-deleted {a fragment with a table row deleted fails the merge and leaves no library} -body {
     set build [char_stub_fragments merge-row]
@@ -703,7 +714,7 @@ test char-merge-extra-brace {a fragment with an extra closing brace fails the me
 } -result {1 1 0}
 
 test char-merge-missing-cell {a missing cell file fails and leaves no library} -body {
-    set build [char_build merge-missing]
+    set build [char_build merge-missing {} 1]
     char_stub $build {} char.tcl fraytick__ringinv_1 tt
     lassign [char_exec $build merge.tcl tt] status output
     list $status [string match "*no Liberty of fraytick__strap_2 at tt*" $output] \
@@ -713,7 +724,7 @@ test char-merge-missing-cell {a missing cell file fails and leaves no library} -
 } -result {1 1 0}
 
 test char-merge-wrong-corner {a cell file of the other corner fails the merge} -body {
-    set build [char_build merge-corner]
+    set build [char_build merge-corner {} 1]
     foreach cell {fraytick__ringinv_1 fraytick__strap_2} {
         char_stub $build {} char.tcl $cell ss
     }

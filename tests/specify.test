@@ -152,5 +152,56 @@ test specify-garbled-declaration {an output declaration that is not one name fai
     reason [specify [file join $cases grid.lib] [model $verilog "output Y;" "output Y Z;"]] "'Y Z'"
 } -result {fail 0 1}
 
+
+test specify-two-senses {a path in two timing groups takes the slower rise and the slower fall} -body {
+    set text [read_text [file join $cases grid.lib]]
+    set start [string first "      timing () \{" $text]
+    set end [string first "\n    \}\n  \}\n\}" $text]
+    set group [string range $text $start $end]
+    set second [string map {0.023 0.093 0.123 0.103 negative_unate positive_unate} $group]
+    set lib [write_text senses.lib "[string range $text 0 $end]$second[string range $text [expr {$end + 1}] end]"]
+    lassign [specify $lib $verilog] status text
+    list $status [block $text]
+} -result {ok {{    (A => Y) = (0.0930, 0.1230);}}}
+
+# flip-flops
+set flop_verilog [file join $root cells fraytick__tgdff_1 fraytick__tgdff_1.v]
+
+proc flop_variant {args} {
+    global cases
+    return [write_text flop_variant.lib [string map $args [read_text [file join $cases flop.lib]]]]
+}
+
+test specify-flop-lines {clock to Q, setup and hold for each D edge, and both pulse widths} -body {
+    lassign [specify [file join $cases flop.lib] $flop_verilog] status text
+    list $status [block $text]
+} -result {ok {{    // constraints at 0.01 ns clock and data slews} {    (posedge CLK => (Q +: D)) = (0.3230, 0.4230);} {    $width(posedge CLK, 0.2110);} {    $width(negedge CLK, 0.2330);} {    $setuphold(posedge CLK, posedge D, -0.0110, 0.0240);} {    $setuphold(posedge CLK, negedge D, 0.0410, -0.0180);}}}
+
+test specify-flop-no-hold {a data pin with setup and no hold fails and writes nothing} -body {
+    set lib [flop_variant "timing_type : hold_rising;" "timing_type : setup_rising;"]
+    lassign [specify $lib $flop_verilog] status written message
+    list $status $written [string match "*pin D has no hold for its posedge*" $message]
+} -result {fail 0 1}
+
+test specify-flop-unknown-type {a timing type with no specify form fails} -body {
+    set lib [flop_variant "timing_type : min_pulse_width;" "timing_type : recovery_rising;"]
+    lassign [specify $lib $flop_verilog] status written message
+    list $status $written [string match "*timing_type 'recovery_rising'*" $message]
+} -result {fail 0 1}
+
+test specify-flop-no-ff {an edge-triggered arc in a cell without an ff group fails} -body {
+    set lib [flop_variant {next_state : "D";} {next_state : "!D";}]
+    lassign [specify $lib $flop_verilog] status written message
+    list $status $written [string match "*no ff group with a plain next_state*" $message]
+} -result {fail 0 1}
+
+test specify-flop-off-grid {a constraint table without the 0.01 ns point fails} -body {
+    set lib [flop_variant {index_1 ("0.01, 0.5, 1.5");
+          values ("0.211} {index_1 ("0.02, 0.5, 1.5");
+          values ("0.211}]
+    lassign [specify $lib $flop_verilog] status written message
+    list $status $written [string match "*slew 0.01 ns is not on the table's grid*" $message]
+} -result {fail 0 1}
+
 removeDirectory specify-scratch
 cleanupTests

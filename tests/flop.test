@@ -1,0 +1,308 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path $root
+source [file join $root char library.tcl]
+
+# a sampled ramp of Q from one level to the other
+proc flop_wave {from to start end} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set time [expr {$i * 1e-11}]
+        lappend times $time
+        if {$time <= $start} {
+            lappend values $from
+        } elseif {$time >= $end} {
+            lappend values $to
+        } else {
+            lappend values [expr {$from + ($to - $from) * ($time - $start) / ($end - $start)}]
+        }
+    }
+    return [list $times $values]
+}
+
+# a trial that passes every offset at or above a threshold, counting its calls
+proc flop_threshold_trial {threshold offsets} {
+    incr ::flop_calls
+    set passes {}
+    foreach offset $offsets {
+        lappend passes [expr {$offset >= $threshold}]
+    }
+    return $passes
+}
+
+# pass condition
+
+test flop-captured-just-past {Q 0.1% of vdd past 90% at the check time passes} -body {
+    # Q rises from 0 at 0.2 ns to 1.8 V at 0.6 ns, so it is at 1.62 V at 0.56 ns
+    lassign [flop_wave 0.0 1.8 2e-10 6e-10] times values
+    list [fraytick::char::captured $times $values 1 5.605e-10 1.8] \
+        [fraytick::char::captured $times $values 1 5.595e-10 1.8]
+} -result {1 0}
+
+test flop-captured-low-just-past {a falling Q just past 10% at the check time passes, just short fails} -body {
+    lassign [flop_wave 1.8 0.0 2e-10 6e-10] times values
+    list [fraytick::char::captured $times $values 0 5.605e-10 1.8] \
+        [fraytick::char::captured $times $values 0 5.595e-10 1.8]
+} -result {1 0}
+
+test flop-captured-falls-back {Q past 90% at the check time that falls back later fails} -body {
+    lassign [flop_wave 0.0 1.8 2e-10 4e-10] times values
+    lset values end 1.6
+    fraytick::char::captured $times $values 1 5e-10 1.8
+} -result 0
+
+test flop-captured-past-end {a check time past the end of the run is an error} -body {
+    lassign [flop_wave 0.0 1.8 2e-10 4e-10] times values
+    fraytick::char::captured $times $values 1 2e-9 1.8
+} -returnCodes error -match glob -result {*past the run's end*}
+
+# least passing offset
+
+test flop-least-ascending {the least passing offset, offsets ascending} -body {
+    fraytick::char::least_passing {10e-12 20e-12 30e-12 40e-12} {0 0 1 1}
+} -result {30e-12 20e-12}
+
+test flop-least-descending {the least passing offset, offsets descending} -body {
+    fraytick::char::least_passing {40e-12 30e-12 20e-12 10e-12} {1 1 0 0}
+} -result {30e-12 20e-12}
+
+test flop-least-unequal-gaps {unequal offsets in both orders give the same least} -body {
+    list [fraytick::char::least_passing {-5e-12 12e-12 13e-12 90e-12} {0 0 1 1}] \
+        [fraytick::char::least_passing {13e-12 90e-12 -5e-12 12e-12} {1 1 0 0}]
+} -result {{13e-12 12e-12} {13e-12 12e-12}}
+
+test flop-least-fail-above-pass {a fail above a pass voids the passes below it} -body {
+    fraytick::char::least_passing {10e-12 20e-12 30e-12 40e-12} {1 0 1 1}
+} -result {30e-12 20e-12}
+
+test flop-least-all-pass {every offset passing leaves no failing one} -body {
+    fraytick::char::least_passing {10e-12 20e-12} {1 1}
+} -result {10e-12 {}}
+
+test flop-least-none-pass {no offset passing leaves no least} -body {
+    fraytick::char::least_passing {10e-12 20e-12} {0 0}
+} -result {{} 20e-12}
+
+test flop-least-garbled {a result that is not 0 or 1 is an error} -body {
+    fraytick::char::least_passing {10e-12 20e-12} {1 yes}
+} -returnCodes error -match glob -result {*garbled trial*}
+
+test flop-least-short {fewer results than offsets is an error} -body {
+    fraytick::char::least_passing {10e-12 20e-12} {1}
+} -returnCodes error -match glob -result {*2 offsets against 1 results*}
+
+# search
+
+test flop-search-seeded {a seeded search ends within 2 ps above the threshold, refined until it gets there} -body {
+    # a bracket of 50 ps shrinks fourfold a sweep: 12.5, 3.1, then 0.8 ps
+    set ::flop_calls 0
+    set found [fraytick::char::search {flop_threshold_trial 37.3e-12} 40e-12 100e-12]
+    list [expr {$found >= 37.3e-12 && $found - 37.3e-12 < 2e-12}] $::flop_calls
+} -result {1 4}
+
+test flop-search-moves {a threshold outside the first sweep moves it by whole spans} -body {
+    set ::flop_calls 0
+    set found [fraytick::char::search {flop_threshold_trial -230e-12} 0.0 100e-12]
+    list [expr {$found >= -230e-12 && $found + 230e-12 < 2e-12}] $::flop_calls
+} -result {1 5}
+
+test flop-search-never-passes {a trial that never passes fails after a bounded number of moves} -body {
+    set ::flop_calls 0
+    list [catch {fraytick::char::search {flop_threshold_trial 1.0} 0.0 100e-12} message] \
+        [string match "*after 6 moves*" $message] $::flop_calls
+} -result {1 1 7}
+
+test flop-search-floor {a width search that passes at its floor gives the floor} -body {
+    set ::flop_calls 0
+    list [fraytick::char::search {flop_threshold_trial 10e-12} 100e-12 400e-12 50e-12] $::flop_calls
+} -result {50e-12 1}
+
+test flop-search-above-floor {a width search that fails at its floor finds the width above it} -body {
+    set found [fraytick::char::search {flop_threshold_trial 180e-12} 100e-12 400e-12 50e-12]
+    expr {$found >= 180e-12 && $found - 180e-12 < 2e-12}
+} -result 1
+
+test flop-search-never-below-floor {a sweep that moves down stops at the floor, and no trial goes below it} -body {
+    # the first sweep, 300 to 360 ps, passes everywhere; the move down would reach 180 ps
+    set ::flop_least 1.0
+    proc flop_floor_trial {offsets} {
+        set ::flop_least [tcl::mathfunc::min $::flop_least {*}$offsets]
+        return [lrepeat [llength $offsets] 1]
+    }
+    list [fraytick::char::search flop_floor_trial 330e-12 60e-12 250e-12] [expr {$::flop_least >= 250e-12}]
+} -result {250e-12 1}
+
+# waveforms and entries
+
+test flop-edges {ramps centred on their times} -body {
+    lmap value [fraytick::char::edges 0.0 2e-11 {1e-9 1.8 2e-9 0.0}] {format %.4g $value}
+} -result {0 0 9.9e-10 0 1.01e-09 1.8 1.99e-09 1.8 2.01e-09 0}
+
+test flop-edges-overlap {edges closer than a ramp are an error} -body {
+    fraytick::char::edges 0.0 2e-11 {1e-9 1.8 1.015e-9 0.0}
+} -returnCodes error -match glob -result {*overlap*}
+
+test flop-storage-level {storage nodes follow the master while the clock is low and the state while it is high} -body {
+    set low [dict create CLK 0 D 1 Q 0]
+    set high [dict create CLK 1 D 1 Q 0]
+    list [fraytick::char::storage_level master $low] [fraytick::char::storage_level !master $low] \
+        [fraytick::char::storage_level master $high] [fraytick::char::storage_level !state $high]
+} -result {1 0 0 1}
+
+test flop-storage-garbled {a storage level that names nothing known is an error} -body {
+    fraytick::char::storage_level slave [dict create CLK 0 D 1 Q 0]
+} -returnCodes error -match glob -result {*not state, !state, master or !master*}
+
+test flop-entry-needs-clock {a flip-flop entry without a clock is an error} -body {
+    fraytick::char::flop_pins [dict create kind flipflop pins {D input Q output} clock {} next_state D]
+} -returnCodes error -match glob -result {*needs clock*}
+
+# Liberty tables of other shapes
+
+test flop-tables-constraint {a 3 x 3 constraint table passes, and one a row short fails} -body {
+    set good "rise_constraint (\"constraint_template\") \{\n index_1 (\"0.01, 0.5, 1.5\");\n index_2 (\"0.01, 0.5, 1.5\");\n values (\"1, 2, 3\", \"1, 2, 3\", \"1, 2, 3\");\n\}\n"
+    set short [string map {{, "1, 2, 3");} {);}} $good]
+    list [catch {fraytick::char::check_tables good $good}] \
+        [catch {fraytick::char::check_tables short $short} message] $message
+} -result {0 1 {short: the values on line 4 hold 2 rows, not 3}}
+
+test flop-tables-line {a table of one index holds one row of as many entries} -body {
+    set good "rise_constraint (\"width_template\") \{\n index_1 (\"0.01, 0.5, 1.5\");\n values (\"1, 2, 3\");\n\}\n"
+    set long [string map {{"1, 2, 3"} {"1, 2, 3, 4"}} $good]
+    list [catch {fraytick::char::check_tables good $good}] \
+        [catch {fraytick::char::check_tables long $long} message] $message
+} -result {0 1 {long: the values on line 3 hold a row of 4 entries, not 3}}
+
+test flop-tables-no-index {a table without index_1 is an error} -body {
+    fraytick::char::check_tables none "rise_power (\"x\") \{\n values (\"1\");\n\}\n"
+} -returnCodes error -result {none: the values on line 2 have no index_1}
+
+
+# the command line on a flip-flop
+
+# a scratch build holding the committed LEF of the flop and the given netlist text, if any
+proc flop_build {name netlist} {
+    global root env
+    set build [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fraytick-flop-[pid]-$name]
+    file delete -force $build
+    file mkdir [file join $build extracted] [file join $build lef]
+    file copy [file join $root lef fraytick__tgdff_1.lef] [file join $build lef]
+    if {$netlist ne ""} {
+        set channel [open [file join $build extracted fraytick__tgdff_1.spice] w]
+        puts -nonewline $channel $netlist
+        close $channel
+    }
+    return $build
+}
+
+proc flop_char {build} {
+    global root
+    set status [catch {exec env FRAYTICK_BUILD=$build [info nameofexecutable] \
+        [file join $root char char.tcl] fraytick__tgdff_1 tt 2>@1} output]
+    return [list $status $output [glob -nocomplain -directory [file join $build char tt] *]]
+}
+
+test flop-cli-missing-netlist {a flop without a netlist fails before any session and leaves no Liberty} -body {
+    set build [flop_build missing ""]
+    lassign [flop_char $build] status output files
+    list $status [string match "*no extracted netlist for fraytick__tgdff_1*" $output] $files \
+        [file exists [file join $build run]]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 {} 0}
+
+test flop-cli-garbled-netlist {a flop netlist cut short fails before any session and leaves no Liberty} -body {
+    set channel [open [file join $root build extracted fraytick__tgdff_1.spice]]
+    set text [read $channel]
+    close $channel
+    set build [flop_build garbled [string range $text 0 [expr {[string first ".ends" $text] - 1}]]]
+    lassign [flop_char $build] status output files
+    list $status [string match "*no complete .subckt fraytick__tgdff_1*" $output] $files \
+        [file exists [file join $build run]]
+} -cleanup {
+    file delete -force $build
+} -result {1 1 {} 0}
+
+# the built flop against a deck of its own
+
+# the entry at the first clock and data slew of a constraint table in a built library
+proc flop_constraint {corner kind edge} {
+    global root
+    source [file join $root scripts liberty.tcl]
+    set path [file join $root build lib [dict get [fraytick::char::corner $corner] library].lib]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach {name body} [concat {*}[liberty::groups $text cell]] {
+        if {$name ne "fraytick__tgdff_1"} {
+            continue
+        }
+        foreach {pin pin_body} [concat {*}[liberty::groups $body pin]] {
+            foreach {unused timing} [concat {*}[liberty::groups $pin_body timing]] {
+                if {[liberty::attribute $timing timing_type] eq "${kind}_rising"} {
+                    set table [lindex [liberty::groups $timing ${edge}_constraint] 0 1]
+                    return [expr {[lindex [liberty::numbers $table values] 0] * 1e-9}]
+                }
+            }
+        }
+    }
+    error "no $kind $edge constraint of fraytick__tgdff_1 in $path"
+}
+
+# Three copies of the extracted flop at tt, each loaded with Q high by a first CLK
+# edge: one whose D falls 1 ns before the measured edge, and two whose D falls the
+# given times before it. Returns Q of the two at 1.1 times the first one's time
+# to 10% after the CLK mid-point.
+proc flop_setup_run {name early late} {
+    global root env
+    set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fraytick-flop-[pid]-$name]
+    file delete -force $folder
+    file mkdir $folder
+    set ramp [expr {0.01e-9 / 0.6}]
+    set edge 4e-9
+    set lines [list "* setup of fraytick__tgdff_1 at tt, three copies" \
+        ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+        ".include \"[file join $root build extracted fraytick__tgdff_1.spice]\"" \
+        ".temp 25" ".option rshunt=1e18" \
+        "vpwr vpwr 0 1.8" \
+        [format "vclk clk 0 pwl(0 0 %.6g 0 %.6g 1.8 %.6g 1.8 %.6g 0 %.6g 0 %.6g 1.8)" \
+            1e-9 [expr {1e-9 + $ramp}] 2e-9 [expr {2e-9 + $ramp}] [expr {$edge - $ramp / 2}] [expr {$edge + $ramp / 2}]]]
+    foreach k {0 1 2} before [list 1e-9 $early $late] {
+        set at [expr {$edge - $before}]
+        lappend lines [format "vd%d d%d 0 pwl(0 1.8 %.9g 1.8 %.9g 0)" $k $k [expr {$at - $ramp / 2}] [expr {$at + $ramp / 2}]] \
+            "x$k d$k clk q$k vpwr 0 vpwr 0 fraytick__tgdff_1" "c$k q$k 0 2f"
+    }
+    lappend lines ".control" "tran 5p 6n" \
+        "meas tran reference when v(q0)=0.18 fall=1 from=[expr {$edge}]" \
+        "let check = $edge + 1.1 * (reference - $edge)" \
+        "meas tran early find v(q1) at=\$&check" \
+        "meas tran late find v(q2) at=\$&check" \
+        ".endc" ".end"
+    set channel [open [file join $folder setup.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    set output [exec env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder HOME=$folder \
+        ngspice -b setup.sp 2>@1]
+    file delete -force $folder
+    foreach name {early late} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value($name)]} {
+            error "the deck printed no $name: $output"
+        }
+    }
+    return [list $value(early) $value(late)]
+}
+
+test flop-ngspice-setup-fall {at tt, D falling by the Liberty's setup is stored, and 6 ps later it is not} -body {
+    set setup [flop_constraint tt setup fall]
+    lassign [flop_setup_run setup $setup [expr {$setup - 6e-12}]] early late
+    list [expr {$early < 0.18}] [expr {$late > 0.18}]
+} -result {1 1}
+
+cleanupTests
