@@ -14,6 +14,9 @@ PACKAGE := $(wildcard fraytick/*.tcl)
 CHAR := $(wildcard char/*.tcl)
 JOBS ?= 2
 
+# the flip-flop takes longest to characterise, so make -j starts it first
+CHAR_ORDER := $(filter %dff_1,$(CELLS)) $(filter-out %dff_1,$(CELLS))
+
 .PHONY: all cells lef extract lib verilog test template signoff check update clean pdk
 
 all: cells lef extract lib verilog
@@ -21,7 +24,7 @@ all: cells lef extract lib verilog
 cells: $(CELLS:%=build/gds/%.gds)
 lef: $(CELLS:%=build/lef/%.lef)
 extract: $(CELLS:%=build/extracted/%.spice)
-lib: $(LIBRARIES)
+lib: $(foreach cell,$(CHAR_ORDER),$(foreach corner,$(CORNERS),build/char/$(corner)/$(cell).lib)) $(LIBRARIES)
 verilog: $(CELLS:%=build/verilog/%.v)
 
 # every step that starts magic, ngspice or signoff needs the kit

@@ -96,7 +96,10 @@ mcon on it would put met1 between the two tracks and crowd both. ``fraytick::col
 therefore draws every gate pad up to 1.275, and ``fraytick::pin`` refuses an li1 signal pin
 that holds no such square. A gate on a vertical track then offers the crossing at y = 1.19.
 The middle band of a transmission-gate column pair lies between two vertical tracks and
-cannot be widened onto one within li1 spacing, so a pin there is made on a met1 pad.
+cannot be widened onto one within li1 spacing, so a pin there is made on a met1 pad. The
+library cells avoid that: ``tgmux2`` spreads its pair to 1.46 and ``tgdff`` bends the band's
+li1 onto a track, so every signal pin of the library is on li1. Met1 that joins a pin's net
+inside the cell (S and A1 of ``tgmux2``) is part of the pin in the LEF.
 
 ==========================  ============================  =====================================
 Cell                        met1 between the rails        Pin access
@@ -104,6 +107,13 @@ Cell                        met1 between the rails        Pin access
 ``fraytick__ringinv_1``     none                          A on its gate pad at x = 0.69 and
                                                           y = 1.19, Y on its li1 strip at
                                                           x = 1.15 and y = 0.85, 1.19 or 1.53
+``fraytick__tgmux2_1``      m on 0.51 (x 2.525 to 4.715),  X at (0.23, 1.19), A1 at (3.45,
+                            S on 1.19 (2.745 to 5.495),   0.85), A0 at (3.45, 1.87), S at
+                            A1 on 1.53 (3.305 to 4.275)   (5.75, 1.19)
+``fraytick__tgdff_1``       inner nets on every track     CLK at (0.69, 1.19), D at (4.83,
+                            from 0.51 to 2.21, over parts 1.53), Q at (12.65, 1.19)
+                            of the width (x 0.98 to
+                            11.995)
 ``fraytick__strap_2``       none                          no signal pin
 ==========================  ============================  =====================================
 

@@ -12,10 +12,13 @@ block, and Liberty from the project's own ngspice runs at two corners.
 | cell | function |
 |---|---|
 | `fraytick__ringinv_1` | ring-oscillator inverter stage, Y = !A |
+| `fraytick__tgmux2_1` | transmission-gate 2:1 mux for tap selection, X = S ? A1 : A0 |
+| `fraytick__tgdff_1` | transmission-gate master-slave D flip-flop, rising edge |
 | `fraytick__strap_2` | well strap, the library's tap |
 
-The slice template is described in `doc/template.rst`, and the open items of the release are
-listed in `signoff/pending`.
+The slice template is described in `doc/template.rst`, the flip-flop and its setup and hold
+against the data-arrival step in `doc/tgdff.rst`, and the open items of the release are listed
+in `signoff/pending`.
 
 ## Building
 
@@ -45,4 +48,4 @@ item of `signoff/pending`.
 | `lef/`, `lib/` | committed LEF and Liberty, compared with rebuilt ones by signoff |
 | `scripts/` | layout runner and specify-block generator |
 | `tests/` | tcltest cases (`tests/all.tcl`), with inputs in `tests/cases/` |
-| `doc/` | template, design review and CI times |
+| `doc/` | template, flip-flop, design review and CI times |
