@@ -1,0 +1,144 @@
+Transmission-gate flip-flop
+===========================
+
+``fraytick__tgdff_1`` is a rising-edge master-slave D flip-flop built from transmission
+gates, the TG register of Uyemura's CMOS Logic Circuit Design (Section 6.5, TG Registers, and
+Section 6.6, The D-type Flip-Flop). Two local inverters make the clock phases clkb and clki
+from CLK. The master is open while CLK is low and the slave while it is high, and each latch
+closes its loop through a feedback transmission gate. The error-detecting flip-flop reuses
+this master, so its setup and hold are held to the budget below.
+
+=====  =========  ==============================================================
+Pin    Direction  Function
+=====  =========  ==============================================================
+D      input      data, stored on the rising edge of CLK
+CLK    input      clock
+Q      output     stored data
+VPWR   inout      supply
+VGND   inout      ground
+VPB    inout      nwell, tied by the strap
+VNB    inout      substrate, tied by the strap
+=====  =========  ==============================================================
+
+Circuit
+-------
+
+=====================  ===========================  ====================================
+Stage                  Devices                      Nets
+=====================  ===========================  ====================================
+Clock inverters        XCBN/XCBP, XCIN/XCIP         CLK to clkb, clkb to clki
+Master input gate      XMTN (clkb), XMTP (clki)     D to m1
+Master inverters       XMIN/XMIP, XMFN/XMFP         m1 to m2, m2 to m3
+Master feedback gate   XMKN (clki), XMKP (clkb)     m3 to m1
+Slave input gate       XSTN (clki), XSTP (clkb)     m2 to s1
+Slave inverters        XSIN/XSIP, XSFN/XSFP         s1 to s2, s2 to s3
+Slave feedback gate    XSKN (clkb), XSKP (clki)     s3 to s1
+Output inverter        XQN/XQP                      s1 to Q
+=====================  ===========================  ====================================
+
+Every device is 0.42/0.15 with an hvt pull-up, except XMIP.
+
+Sizing exception
+~~~~~~~~~~~~~~~~
+
+XMIP, the pull-up of the master inverter from m1 to m2, is 0.84/0.15. When D falls late, m2
+must rise before the feedback gate closes the master loop, or m3 pulls m1 back up. With a
+0.42 pull-up the extracted flop needs a falling-D setup of 98.4 ps at tt and 178.1 ps at ss
+(0.01 ns clock and data slews), over the budget of 60 and 120 ps below. With 0.84 it needs
+37.5 and 68.0 ps. The wider pull-up fits the column without folding. The figures come from
+the characteriser's own search on a copy of the extracted netlist with the pull-up's width,
+area and perimeter set, which leaves the wiring of the 0.84 drawing in place::
+
+   for corner in tt ss; do for width in 0.42 0.84; do
+     tclsh tests/cases/review/tgdff_pullup.tcl $corner $width
+   done; done
+
+Layout
+------
+
+The cell is 28 sites (12.88 um) wide. The columns, from the left, are the CLK inverter, the
+two master inverters, the master's transmission-gate pair (gates clkb and clki), the clkb
+inverter, the slave's pair (clki and clkb), the two slave inverters and the output inverter.
+Each pair puts the halves of its two gates in two columns by gate net, as the template
+describes. CLK is on its gate pad at (0.69, 1.19), D on an li1 strip of the master pair's
+middle band at (4.83, 1.53), and Q on the output strip at (12.65, 1.19). Inner nets run on
+met1 over parts of all six free tracks, between x = 0.98 and 11.995.
+
+Setup and hold against the step
+-------------------------------
+
+The step is the data-arrival step of the error-detecting flip-flop's tests, 80 ps at tt and
+160 ps at ss, and each setup and hold must stay below 0.75 step, 60 and 120 ps. The budget is
+judged at clock and data slews of 0.01 ns, the sharp edges with which the arrival tests drive
+the cell. A positive setup is the time by which D must settle before the CLK mid-point, and a
+positive hold the time for which it must stay after it. The D edge named is the one that
+moves.
+
+======  ======  ==========  ==========  ==========  ==========
+Corner  Budget  Setup,      Setup,      Hold,       Hold,
+                D rising    D falling   D rising    D falling
+======  ======  ==========  ==========  ==========  ==========
+tt      60 ps   18.8 ps     37.5 ps     32.8 ps     -10.5 ps
+ss      120 ps  63.3 ps     68.0 ps     58.6 ps     -19.9 ps
+======  ======  ==========  ==========  ==========  ==========
+
+With both slews at 0.15 ns the figures are larger. At tt, a falling-D setup of 60.9 ps and a
+rising-D hold of 61.9 ps lie over the 60 ps budget, so an arrival test driven with slews of
+0.15 ns at tt would sit within 2 ps of the flop's own limit. At ss the same point gives 41.7,
+77.3, 102.7 and -36.8 ps, within the 120 ps budget.
+
+==========================  ==========  ==========
+Figure                      tt          ss
+==========================  ==========  ==========
+CLK to Q rising, 2 fF       318.1 ps    549.5 ps
+CLK to Q falling, 2 fF      286.3 ps    493.5 ps
+Least high pulse on CLK     191.1 ps    347.0 ps
+Least low pulse on CLK      241.5 ps    432.5 ps
+CLK capacitance             1.42 fF     1.37 fF
+D capacitance               5.41 fF     5.51 fF
+Mean leakage                21.8 pW     30.6 pW
+==========================  ==========  ==========
+
+Delays are at a clock slew of 0.04 ns, and pulse widths at 0.01 ns. D's capacitance is the
+charge taken while the master is open, which includes m1 and the gates of its inverter.
+
+The figures of this section come from ``lib/fraytick__tt_025C_1v80.lib`` and
+``lib/fraytick__ss_100C_1v60.lib`` of commit add1239, which ``make lib`` wrote from the
+netlist that ``signoff extract`` gave (capacitance only).
+
+Characterisation
+----------------
+
+``char/sequential.tcl`` runs three ngspice sessions a corner, one after the other, each
+loading the models once.
+
+* Leakage comes from an operating point at gmin 1e-18 S over eight copies of the cell, one
+  per state of CLK, D and Q, each held in its state by node sets on m1 to m3 and s1 to s3. A
+  copy whose Q settles more than 10% of vdd from its state fails the run.
+* Clock to output comes from five copies with 0.5, 2, 6, 15 and 40 fF on Q, one transient per
+  clock slew. In turn, CLK loads a 0, D rises, CLK stores it, D falls, CLK stores it, and a last
+  CLK rise leaves Q as it is. The same run gives the internal energy of each edge and the pin
+  capacitances, and the time t90 from the CLK mid-point to Q at 90% of its swing at 2 fF.
+* Setup, hold and pulse widths come from sweeps over three copies with 2 fF on Q, on a grid of
+  clock and data slews of 0.01, 0.15 and 0.5 ns. The flop's CLK and D accept no slower slew
+  (max_transition 0.5 ns), while CLK to Q is tabled to 1.5 ns.
+
+A trial passes when Q is past 90% of its swing toward the level that the edge must store at
+1.1 t90 after the CLK mid-point, and stays there to the end of the run. Each copy first loads
+the opposite level. The first sweep is 60 ps wide around the result of the neighbouring grid
+point, or 600 ps wide around zero for the first point of a table. A sweep without a fail below
+a pass moves past its end by twice its width, at most six times. The bracket is then refined
+by three offsets inside it, at least twice and until it is 2 ps wide. The least passing offset
+is written. The step limit is 5 ps. A pulse width never goes below the clock ramp, and the
+wider of the two stored levels is written.
+
+Tests
+-----
+
+``tests/flop.test`` holds the pass condition just past 90% in both senses, the least passing
+offset with unequal offsets in both orders and with a fail above a pass, the search against
+stand-in trials (seeded, moved, never passing, at and above the floor), the Liberty table
+shapes, and a missing or garbled netlist, which fails before any session. A deck of its own,
+apart from the characteriser, checks at tt that a falling D at the Liberty's setup is stored and
+6 ps later is not. Signoff's arcs check simulates each setup, hold and pulse width again at one
+grid point and finds the cell working there and disturbed 30% short of it.
