@@ -497,6 +497,23 @@ proc fraytick::char::constraint_trial {session entry kind edge clock_slew data_s
 # One transient of a pulse sweep, a width per fixture. A high pulse follows a
 # low phase in which D moved to the new level; a low pulse follows a high
 # phase in which it did. Q must take the new level after the pulse.
+# A pulse from base toward peak whose edges cross 50% at start and start +
+# width, with the slope of a full ramp. A pulse narrower than the ramp turns
+# back before it reaches peak, as a slow clock does.
+proc fraytick::char::pulse_points {base peak ramp start width} {
+    if {$width <= 0} {
+        fail "a pulse of width [format %.4g $width] s" FIGURE
+    }
+    set begin [expr {$start - $ramp / 2.0}]
+    set end [expr {$start + $width + $ramp / 2.0}]
+    if {$width >= $ramp} {
+        return [list $begin $base [expr {$start + $ramp / 2.0}] $peak \
+            [expr {$start + $width - $ramp / 2.0}] $peak $end $base]
+    }
+    set top [expr {$base + ($peak - $base) * ($width + $ramp) / (2.0 * $ramp)}]
+    return [list $begin $base [expr {$start + $width / 2.0}] $top $end $base]
+}
+
 proc fraytick::char::pulse_trial {session entry sense level clock_slew to90 vdd widths} {
     variable push_out
     lassign [flop_pins $entry] clock data output
@@ -512,16 +529,17 @@ proc fraytick::char::pulse_trial {session entry sense level clock_slew to90 vdd 
         if {$sense eq "high"} {
             set fall [expr {$first + $ramp + $settle}]
             set pulse [expr {$fall + 2 * $ramp + $settle}]
-            set changes [list $first $vdd $fall 0.0 $pulse $vdd [expr {$pulse + $width}] 0.0]
+            set points [concat [edges 0.0 $ramp [list $first $vdd $fall 0.0]] \
+                [pulse_points 0.0 $vdd $ramp $pulse $width]]
             set data_change [expr {$fall + $ramp}]
             set capture $pulse
         } else {
             set pulse [expr {$first + 2 * $ramp + $settle}]
-            set changes [list $first $vdd $pulse 0.0 [expr {$pulse + $width}] $vdd]
+            set points [concat [edges 0.0 $ramp [list $first $vdd]] [pulse_points $vdd 0.0 $ramp $pulse $width]]
             set data_change [expr {$first + $ramp}]
             set capture [expr {$pulse + $width}]
         }
-        drive_fixture $session $clock $k [edges 0.0 $ramp $changes]
+        drive_fixture $session $clock $k $points
         drive_fixture $session $data $k [edges $start $ramp [list $data_change $target]]
         lappend checks [expr {$capture + $push_out * $to90}]
         lappend ends [expr {$pulse + $width + $ramp / 2.0}]
@@ -678,7 +696,7 @@ proc fraytick::char::constraint_sweeps {session entry vdd to90} {
         set row {}
         set seed ""
         foreach clock_slew $constraint_slews {
-            set floor [expr {[ramp_of $clock_slew] + 1e-12}]
+            set floor 1e-12
             set found {}
             foreach level {1 0} {
                 set time90 [dict get $to90 $clock_slew [expr {$level ? "rise" : "fall"}]]

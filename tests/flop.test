@@ -146,6 +146,32 @@ test flop-edges-overlap {edges closer than a ramp are an error} -body {
     fraytick::char::edges 0.0 2e-11 {1e-9 1.8 1.015e-9 0.0}
 } -returnCodes error -match glob -result {*overlap*}
 
+test flop-pulse-full {a pulse as wide as its ramp reaches the peak} -body {
+    lmap value [fraytick::char::pulse_points 0.0 1.8 1e-10 1e-9 1e-10] {format %.4g $value}
+} -result {9.5e-10 0 1.05e-09 1.8 1.05e-09 1.8 1.15e-09 0}
+
+test flop-pulse-narrow {a pulse narrower than its ramp turns back short of the peak, crossing 50% at its edges} -body {
+    # half a ramp wide: the peak is 0.75 of the swing, a quarter ramp after the start
+    set points [fraytick::char::pulse_points 0.0 1.8 1e-10 1e-9 5e-11]
+    set times {}
+    set values {}
+    foreach {time value} $points {
+        lappend times $time
+        lappend values $value
+    }
+    list [lmap value $points {format %.4g $value}] \
+        [format %.4g [fraytick::char::crossing $times $values 0.9 rise 0 2e-9]] \
+        [format %.4g [fraytick::char::crossing $times $values 0.9 fall 1e-9 2e-9]]
+} -result {{9.5e-10 0 1.025e-09 1.35 1.1e-09 0} 1e-09 1.05e-09}
+
+test flop-pulse-low {a low pulse starts from the supply} -body {
+    lmap value [fraytick::char::pulse_points 1.8 0.0 1e-10 1e-9 5e-11] {format %.4g $value}
+} -result {9.5e-10 1.8 1.025e-09 0.45 1.1e-09 1.8}
+
+test flop-pulse-zero {a pulse of no width is an error} -body {
+    fraytick::char::pulse_points 0.0 1.8 1e-10 1e-9 0.0
+} -returnCodes error -match glob -result {*a pulse of width 0 s*}
+
 test flop-storage-level {storage nodes follow the master while the clock is low and the state while it is high} -body {
     set low [dict create CLK 0 D 1 Q 0]
     set high [dict create CLK 1 D 1 Q 0]
@@ -256,7 +282,7 @@ proc flop_constraint {corner kind edge} {
 # Three copies of the extracted flop at tt, each loaded with Q high by a first CLK
 # edge: one whose D falls 1 ns before the measured edge, and two whose D falls the
 # given times before it. Returns Q of the two at 1.1 times the first one's time
-# to 10% after the CLK mid-point.
+# to 10% after the CLK mid-point, where the pass condition reads it.
 proc flop_setup_run {name early late} {
     global root env
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fraytick-flop-[pid]-$name]
@@ -299,7 +325,7 @@ proc flop_setup_run {name early late} {
     return [list $value(early) $value(late)]
 }
 
-test flop-ngspice-setup-fall {at tt, D falling by the Liberty's setup is stored, and 6 ps later it is not} -body {
+test flop-ngspice-setup-fall {at tt, D falling by the Liberty's setup meets the pass condition, and 6 ps later misses it} -body {
     set setup [flop_constraint tt setup fall]
     lassign [flop_setup_run setup $setup [expr {$setup - 6e-12}]] early late
     list [expr {$early < 0.18}] [expr {$late > 0.18}]
