@@ -47,7 +47,7 @@ architecture, findings R1 to R12.
        one is not, because hvtp spans every slice (third review, case 1).
      - Setup and hold table of ``tgdff`` and the shadow latch at both
        corners and polarities, and the ``errdff_err_*`` spec rows
-     - no
+     - ``tgdff`` yes (``doc/tgdff.rst``), the rest no
    * - R2
      - At ss 100 C without the kit's initialisation every nfet prints a
        negative-Eta0 warning, a measure with no crossing prints an error, and
@@ -522,8 +522,10 @@ from the one first quoted, the text says so.
      - A pull-up in the input path is widened only where the extracted
        setup or hold measures above 0.75 step, and the datasheet then gives
        the figure.
-     - Setup and hold table of ``tgdff`` on the extracted netlist
-     - no
+     - Setup and hold table of ``tgdff`` on the extracted netlist. The
+       extracted flop needed the widening (``doc/tgdff.rst``, Sizing
+       exception)
+     - yes
 
 These cases held. The template's well and implant edges equal those of the
 kit's cells, and the kit's tap has the strap's implant edges. Cut back to
@@ -966,3 +968,135 @@ a pad must be wider than tall, because one 0.29 tall would come within 0.125
 of the neighbouring tracks against the 0.14 of m1.2. Linear interpolation of a
 convex transition curve puts ``max_capacitance`` below the true crossing, so
 the rule errs on the safe side.
+
+Sixth review
+------------
+
+Drawing ``tgmux2`` and ``tgdff`` changed the plan's characterisation of
+sequential cells and sized one device of the flop past the minimum. The
+changed plan, with the cells' schematics, was examined with only the
+requirements beside it: the flop's three sessions a corner, its constraint
+grid of 0.01, 0.15 and 0.5 ns with max_transition 0.5 ns on CLK and D, the
+pass condition at 1.1 times the settled time to 90%, the seeded sweep of three
+copies, the pulse widths and the pull-up of the master inverter widened to
+0.84 um. The examination simulated schematic decks at both corners. Its
+scratch files are not kept, so the table gives figures from the project's own
+runs only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 32 17 8
+
+   * - 
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Exists
+   * - 1
+     - The budget of 0.75 step is judged only at sharp edges. In a
+       structure, D comes from a ``tgmux2`` output whose slew is of the
+       order of the step, and the setup measured from D's mid-point then
+       exceeds the budget. The widened pull-up moves the master's trip
+       point, trading rising-D margin for falling-D margin.
+     - high
+     - Holds in part. The budget of R1 protects the arrival tests, which
+       drive D and CLK from sources, and ``doc/tgdff.rst`` now states that
+       it is judged at 0.01 ns. At a data slew of 0.5 ns (clock 0.01 ns)
+       the Liberty of commit a09bd00 gives setups of 217.5 ps (D rising) and
+       250.3 ps (D falling) at tt, and 296.7 and 308.9 ps at ss, far over
+       the budget. A structure that feeds D through ``tgmux2`` must put its
+       step against the setup at its own D slew, and its driver is sized
+       when ``delaymon`` is assembled. In the extracted flop the falling
+       edge needs the longer setup at every point of the grid at both
+       corners, so the trade does not reverse the edges there.
+     - The setup table of ``doc/tgdff.rst`` and the Liberty's grid; the
+       ``delaymon`` tap-step rows
+     - table yes, ``delaymon`` no
+   * - 2
+     - At the least passing offset the clock-to-output delay is pushed out
+       by about 10%, while a push-out of 1% counts as disturbed in the
+       sign-off's re-simulation, so every constraint could be judged not
+       working.
+     - medium
+     - Does not hold. Signoff's arcs check simulates each setup, hold and
+       pulse width of the flop again at one grid point and finds the cell
+       working at the table's value and disturbed 30% short of it, at both
+       corners.
+     - signoff arcs (setup, hold and pulse items of
+       ``fraytick__tgdff_1``)
+     - yes
+   * - 3
+     - A small or negative constraint, such as a falling-D hold of
+       -10.5 ps, leaves 30% short within the 2 ps bracket of the search, so
+       the cell can still work undisturbed there and the table reads too
+       much.
+     - medium
+     - Holds in part. Signoff judged the falling-D hold at its grid point
+       and found it disturbed 30% short. Its other points are not judged,
+       and the bracket is kept at 2 ps.
+     - signoff arcs at its grid point
+     - yes
+   * - 4
+     - A pulse width floored at the clock ramp reads too much at slow
+       clocks. A narrower pulse that turns back before the rail still
+       stores the data, so 30% short of the floor the cell works.
+     - medium
+     - Holds. Pulses now keep the slope of a full ramp, and one narrower
+       than the ramp turns back short of the rail, as a slow clock does.
+       The floor is gone.
+     - ``flop-pulse-*``; signoff arcs judge the pulse at 0.01 ns only
+     - yes
+   * - 5
+     - The separate deck's test claimed that D 6 ps later than the setup
+       is not stored, while such a D is still stored with a large
+       push-out.
+     - medium
+     - Holds in part. The deck reads Q where the pass condition reads it,
+       at 1.1 times the time to 10% of a copy whose D settled 1 ns before,
+       so it checks the pass condition with code of its own. Its name and
+       the documentation now say so.
+     - ``flop-ngspice-setup-fall``
+     - yes
+   * - 6
+     - Three sessions a flop and corner break the one session a corner of
+       the requirements and cost three model loads, the 40 fF copy does not
+       settle in the first clock-to-output phase at ss, so every row there
+       runs twice, and the flops still to come do not fit the 12-minute
+       share.
+     - medium
+     - Holds in part. The requirement of one session a corner is the
+       suite's. Characterisation keeps one ngspice process per cell and
+       corner at a time, three in turn, because copies idle in a shared
+       circuit cost as much as busy ones. A row that misses now keeps its
+       doubled phases for the rows after it, so one row repeats at ss. The
+       measured times are in ``doc/ci.rst``, and the share for ``errdff``
+       and ``c2mosdff`` stays an open item.
+     - ``doc/ci.rst``; ``release:cell:fraytick__tgdff_1:constraint_budget``
+     - in part
+   * - 7
+     - Ramp and slew are not defined, and a ramp equal to the slew figure
+       moves CLK to Q by more than the 5% of the re-simulation.
+     - medium
+     - Does not hold. Every ramp runs 0 to 100% in the slew divided by
+       0.6, the 20 to 80% thresholds of the library, and signoff's
+       re-simulation finds every delay and slew within its bound at both
+       corners.
+     - signoff arcs
+     - yes
+   * - 8
+     - The first hold sweep puts its earliest D edge just after the clock
+       falls, ngspice runs backward PWL times with a warning, and a
+       "Timestep too small" abort is not retried.
+     - low
+     - Holds in part. ``fraytick::char::edges`` refuses ramps that overlap
+       or run backward, the hold edge is placed after the clock fall by
+       construction, and an abort stops the run as an error. No retry is
+       made.
+     - ``flop-edges-overlap``
+     - yes
+
+The examination found the eight leakage states held by node sets at both
+corners, with wrong states showing on Q where node sets are left out, and a
+three-flop shift register working with clock ramps up to 2.5 ns at ss. Its
+energy and pin capacitance figures agreed with the plan's definitions.

@@ -46,8 +46,9 @@ must rise before the feedback gate closes the master loop, or m3 pulls m1 back u
 0.42 pull-up the extracted flop needs a falling-D setup of 98.4 ps at tt and 178.1 ps at ss
 (0.01 ns clock and data slews), over the budget of 60 and 120 ps below. With 0.84 it needs
 37.5 and 68.0 ps. The wider pull-up fits the column without folding. The figures come from
-the characteriser's own search on a copy of the extracted netlist with the pull-up's width,
-area and perimeter set, which leaves the wiring of the 0.84 drawing in place::
+the characteriser's own search, run at commit a09bd00, on a copy of the extracted netlist
+with the pull-up's width, area and perimeter set, which leaves the wiring of the 0.84 drawing
+in place::
 
    for corner in tt ss; do for width in 0.42 0.84; do
      tclsh tests/cases/review/tgdff_pullup.tcl $corner $width
@@ -92,8 +93,8 @@ Figure                      tt          ss
 ==========================  ==========  ==========
 CLK to Q rising, 2 fF       318.1 ps    549.5 ps
 CLK to Q falling, 2 fF      286.3 ps    493.5 ps
-Least high pulse on CLK     191.1 ps    347.0 ps
-Least low pulse on CLK      241.5 ps    432.5 ps
+Least high pulse on CLK     190.8 ps    346.7 ps
+Least low pulse on CLK      241.2 ps    432.3 ps
 CLK capacitance             1.42 fF     1.37 fF
 D capacitance               5.41 fF     5.51 fF
 Mean leakage                21.8 pW     30.6 pW
@@ -103,7 +104,7 @@ Delays are at a clock slew of 0.04 ns, and pulse widths at 0.01 ns. D's capacita
 charge taken while the master is open, which includes m1 and the gates of its inverter.
 
 The figures of this section come from ``lib/fraytick__tt_025C_1v80.lib`` and
-``lib/fraytick__ss_100C_1v60.lib`` of commit add1239, which ``make lib`` wrote from the
+``lib/fraytick__ss_100C_1v60.lib`` of commit a09bd00, which ``make lib`` wrote from the
 netlist that ``signoff extract`` gave (capacitance only).
 
 Characterisation
@@ -129,16 +130,18 @@ the opposite level. The first sweep is 60 ps wide around the result of the neigh
 point, or 600 ps wide around zero for the first point of a table. A sweep without a fail below
 a pass moves past its end by twice its width, at most six times. The bracket is then refined
 by three offsets inside it, at least twice and until it is 2 ps wide. The least passing offset
-is written. The step limit is 5 ps. A pulse width never goes below the clock ramp, and the
-wider of the two stored levels is written.
+is written. The step limit is 5 ps. A pulse keeps the slope of a full clock ramp, so a pulse
+narrower than the ramp turns back before it reaches the rail, as a slow clock does. The wider
+of the two stored levels is written.
 
 Tests
 -----
 
 ``tests/flop.test`` holds the pass condition just past 90% in both senses, the least passing
 offset with unequal offsets in both orders and with a fail above a pass, the search against
-stand-in trials (seeded, moved, never passing, at and above the floor), the Liberty table
-shapes, and a missing or garbled netlist, which fails before any session. A deck of its own,
-apart from the characteriser, checks at tt that a falling D at the Liberty's setup is stored and
-6 ps later is not. Signoff's arcs check simulates each setup, hold and pulse width again at one
+stand-in trials (seeded, moved, never passing, at and above the floor), pulses narrower
+than their ramp, the Liberty table shapes, and a missing or garbled netlist, which fails
+before any session. A deck of its own, apart from the characteriser, checks at tt that a falling
+D at the Liberty's setup meets the pass condition and 6 ps later misses it. A D that misses it
+by a few ps is still stored, late. Signoff's arcs check simulates each setup, hold and pulse width again at one
 grid point and finds the cell working there and disturbed 30% short of it.
