@@ -66,7 +66,7 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 build/verilog/%.v: cells/$$*/$$*.v build/lib/$(LIBRARY_tt).lib scripts/specify.tcl scripts/liberty.tcl
 	tclsh scripts/specify.tcl build/lib/$(LIBRARY_tt).lib cells/$*/$*.v $@
 
-test: cells lef extract
+test: cells lef extract lib
 	tclsh tests/all.tcl
 
 # the template's transmission-gate column pair, judged for drc and lvs beside the first slices

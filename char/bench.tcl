@@ -205,14 +205,15 @@ proc fraytick::char::row {session entry arc slew vdd leakage} {
     }
 }
 
-proc fraytick::char::grid {} {
+# an empty table, by default of the delay grid
+proc fraytick::char::grid {{rows ""} {columns ""}} {
     variable slews
     variable loads
-    set table {}
-    foreach slew $slews {
-        lappend table [lrepeat [llength $loads] ""]
+    if {$rows eq ""} {
+        set rows [llength $slews]
+        set columns [llength $loads]
     }
-    return $table
+    return [lrepeat $rows [lrepeat $columns ""]]
 }
 
 proc fraytick::char::characterise_combinational {session entry vdd} {

@@ -46,15 +46,7 @@ proc fraytick::char::table {indent kind template values scale} {
         lappend capacitances [expr {$load * 1e-3}]
     }
     lappend lines "$indent    index_2 ([index $capacitances]);"
-    set rows {}
-    foreach row $values {
-        set scaled {}
-        foreach value $row {
-            lappend scaled [expr {$value * $scale}]
-        }
-        lappend rows [index $scaled]
-    }
-    lappend lines "$indent    values ([join $rows ", \\\n$indent        "]);"
+    lappend lines [rows $indent $values $scale]
     lappend lines "$indent\}"
     return [join $lines \n]
 }
@@ -143,29 +135,10 @@ proc fraytick::char::fragment {entry results corner_name} {
         lappend lines "        dont_touch : true;" "        dont_use : true;"
     }
 
-    # leakage, nW
-    set leakage [dict get $results leakage]
-    dict for {condition watts} $leakage {
-        if {$condition ne ""} {
-            lappend lines "        leakage_power () \{" "            value : [number [expr {$watts * 1e9}]];" \
-                "            when : \"$condition\";" "        \}"
-        }
-    }
-    lappend lines "        cell_leakage_power : [number [expr {[mean [dict values $leakage]] * 1e9}]];"
+    lappend lines {*}[leakage_lines [dict get $results leakage]]
     lappend lines {*}[pg_pins $entry]
-
     foreach pin [inputs $entry] {
-        set rise [expr {[dict get $results capacitance $pin rise] * 1e12}]
-        set fall [expr {[dict get $results capacitance $pin fall] * 1e12}]
-        lappend lines "        pin (\"$pin\") \{" \
-            "            direction : \"input\";" \
-            "            capacitance : [number [expr {0.5 * ($rise + $fall)}]];" \
-            "            rise_capacitance : [number $rise];" \
-            "            fall_capacitance : [number $fall];" \
-            "            max_transition : [number [lindex $slews end]];" \
-            "            related_power_pin : \"VPWR\";" \
-            "            related_ground_pin : \"VGND\";" \
-            "        \}"
+        lappend lines {*}[input_pin_lines $results $pin [lindex $slews end]] "        \}"
     }
 
     foreach output [outputs $entry] {
@@ -426,6 +399,7 @@ proc fraytick::char::line_table {indent kind template axis values scale} {
         [rows $indent [list $values] $scale] "$indent\}"] \n]
 }
 
+# leakage per state and its mean, nW
 proc fraytick::char::leakage_lines {leakage} {
     set lines {}
     dict for {condition watts} $leakage {

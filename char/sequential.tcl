@@ -38,16 +38,27 @@ namespace eval fraytick::char {
     variable step_limit 5e-12
 }
 
-proc fraytick::char::sequential_ports {entry} {
-    return [concat [inputs $entry] [outputs $entry]]
-}
-
 proc fraytick::char::source_name {pin k} {
     return v_[string tolower $pin]_$k
 }
 
 # every fixture has its own sources and load, so that fixtures of one transient
 # can see different edges
+proc fraytick::char::fixture_nodes {entry k} {
+    set nodes {}
+    foreach port [ports $entry] {
+        switch -- $port {
+            VPWR - VPB { lappend nodes pwr_$k }
+            VGND - VNB { lappend nodes 0 }
+            default {
+                set way [dict get [dict get $entry pins] $port]
+                lappend nodes [node [expr {$way eq "output" ? "out" : "in"}] $port $k]
+            }
+        }
+    }
+    return [join $nodes]
+}
+
 proc fraytick::char::sequential_circuit {entry cell netlist farads} {
     set lines [list ".include \"$netlist\""]
     set saves {}
@@ -59,18 +70,7 @@ proc fraytick::char::sequential_circuit {entry cell netlist farads} {
             lappend lines "[source_name $pin $k] [node in $pin $k] 0 pwl(0 0 1 0)"
             lappend saves "i([source_name $pin $k])"
         }
-        set nodes {}
-        foreach port [ports $entry] {
-            switch -- $port {
-                VPWR - VPB { lappend nodes pwr_$k }
-                VGND - VNB { lappend nodes 0 }
-                default {
-                    set way [dict get [dict get $entry pins] $port]
-                    lappend nodes [node [expr {$way eq "output" ? "out" : "in"}] $port $k]
-                }
-            }
-        }
-        lappend lines "x$k [join $nodes] $cell"
+        lappend lines "x$k [fixture_nodes $entry $k] $cell"
         lappend lines [format "c_%s_%d %s 0 %.6g" [string tolower $output] $k [node out $output $k] $load]
         lappend saves "v([node out $output $k])" "i(vpwr_$k)"
     }
@@ -277,22 +277,10 @@ proc fraytick::char::sequential_leakage {entry cell netlist corner folder} {
     foreach state $states {
         set named [dict create CLK [dict get $state $clock] D [dict get $state $data] Q [dict get $state $output]]
         lappend lines "vpwr_$k pwr_$k 0 {vdd}"
-        set nodes {}
-        foreach port [ports $entry] {
-            switch -- $port {
-                VPWR - VPB { lappend nodes pwr_$k }
-                VGND - VNB { lappend nodes 0 }
-                default {
-                    if {$port eq $output} {
-                        lappend nodes [node out $port $k]
-                    } else {
-                        lappend nodes [node in $port $k]
-                        lappend lines "v_[string tolower $port]_$k [node in $port $k] 0 [expr {[dict get $state $port] ? $vdd : 0}]"
-                    }
-                }
-            }
+        foreach pin [inputs $entry] {
+            lappend lines "[source_name $pin $k] [node in $pin $k] 0 [expr {[dict get $state $pin] ? $vdd : 0}]"
         }
-        lappend lines "x$k [join $nodes] $cell"
+        lappend lines "x$k [fixture_nodes $entry $k] $cell"
         foreach {net value} [dict get $entry storage] {
             lappend lines ".nodeset v(x$k.$net)=[expr {[storage_level $value $named] ? $vdd : 0}]"
         }
@@ -300,8 +288,7 @@ proc fraytick::char::sequential_leakage {entry cell netlist corner folder} {
         incr k
     }
     lappend lines ".option gmin=1e-18"
-    set session [fraytick::spice::start $folder \
-        [dict create process [dict get $corner process] temp [dict get $corner temp] vdd $vdd] [join $lines \n]]
+    set session [start_session $folder $corner [join $lines \n]]
     set found [dict create]
     try {
         fraytick::spice::run $session op
@@ -325,9 +312,6 @@ proc fraytick::char::sequential_leakage {entry cell netlist corner folder} {
     return $found
 }
 
-# One transient per clock slew, a load per fixture. The events, a ramp and a
-# phase apart: CLK rises (loads 0), CLK falls, D rises, CLK rises (Q rises),
-# CLK falls, D falls, CLK rises (Q falls), CLK falls, CLK rises (Q holds).
 # a miss doubles the phases and repeats the row; the longer phases stay for the rows after it
 proc fraytick::char::clock_row {session entry slew vdd leakage {scale_name ""}} {
     variable doublings
@@ -349,6 +333,9 @@ proc fraytick::char::clock_row {session entry slew vdd leakage {scale_name ""}} 
     }
 }
 
+# One transient per clock slew, a load per fixture. The events, a ramp and a
+# phase apart: CLK rises (loads 0), CLK falls, D rises, CLK rises (Q rises),
+# CLK falls, D falls, CLK rises (Q falls), CLK falls, CLK rises (Q holds).
 proc fraytick::char::clock_row_run {session entry slew ramp scale vdd leakage} {
     variable loads
     variable clock_phase
@@ -374,8 +361,6 @@ proc fraytick::char::clock_row_run {session entry slew ramp scale vdd leakage} {
         for {set k 0} {$k < [llength $loads]} {incr k} {
             drive_fixture $session $pin $k $points
         }
-    }
-    for {set k 0} {$k < [llength $loads]} {incr k} {
     }
     set times [transient $session $stop]
     set stop [lindex $times end]
@@ -442,16 +427,16 @@ proc fraytick::char::clock_row_run {session entry slew ramp scale vdd leakage} {
     return $records
 }
 
-# One transient of a constraint sweep, a fixture per offset. Each fixture
-# first loads the opposite of the level it must capture; the measured CLK
-# edge comes two clock phases later. Setup moves D to the level the offset
-# before the edge; hold moves it away the offset after.
 proc fraytick::char::sweep_phase {to90} {
     variable phase_factor
     variable least_phase
     return [expr {max($least_phase, $phase_factor * $to90)}]
 }
 
+# One transient of a constraint sweep, a fixture per offset. Each fixture
+# first loads the opposite of the level it must capture; the measured CLK
+# edge comes two clock phases later. Setup moves D to the level the offset
+# before the edge; hold moves it away the offset after.
 proc fraytick::char::constraint_trial {session entry kind edge clock_slew data_slew to90 vdd offsets} {
     variable push_out
     lassign [flop_pins $entry] clock data output
@@ -494,9 +479,6 @@ proc fraytick::char::constraint_trial {session entry kind edge clock_slew data_s
     return $passes
 }
 
-# One transient of a pulse sweep, a width per fixture. A high pulse follows a
-# low phase in which D moved to the new level; a low pulse follows a high
-# phase in which it did. Q must take the new level after the pulse.
 # A pulse from base toward peak whose edges cross 50% at start and start +
 # width, with the slope of a full ramp. A pulse narrower than the ramp turns
 # back before it reaches peak, as a slow clock does.
@@ -514,6 +496,9 @@ proc fraytick::char::pulse_points {base peak ramp start width} {
     return [list $begin $base [expr {$start + $width / 2.0}] $top $end $base]
 }
 
+# One transient of a pulse sweep, a width per fixture. A high pulse follows a
+# low phase in which D moved to the new level; a low pulse follows a high
+# phase in which it did. Q must take the new level after the pulse.
 proc fraytick::char::pulse_trial {session entry sense level clock_slew to90 vdd widths} {
     variable push_out
     lassign [flop_pins $entry] clock data output
@@ -552,15 +537,6 @@ proc fraytick::char::pulse_trial {session entry sense level clock_slew to90 vdd 
         lappend passes [captured $times [wave $session v([node out $output $k])] $level [lindex $checks $k] $vdd]
     }
     return $passes
-}
-
-proc fraytick::char::constraint_grid {} {
-    variable constraint_slews
-    set table {}
-    foreach slew $constraint_slews {
-        lappend table [lrepeat [llength $constraint_slews] ""]
-    }
-    return $table
 }
 
 proc fraytick::char::start_session {folder corner circuit} {
@@ -666,7 +642,7 @@ proc fraytick::char::constraint_sweeps {session entry vdd to90} {
     set constraints [dict create]
     foreach kind {setup hold} {
         foreach edge {rise fall} {
-            set table [constraint_grid]
+            set table [grid [llength $constraint_slews] [llength $constraint_slews]]
             set seed ""
             for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
                 set clock_slew [lindex $constraint_slews $i]

@@ -23,7 +23,7 @@ in `signoff/pending`.
 ## Building
 
     make          # every view into build/
-    make test     # the project's tcltest cases, on the built views and extracted netlists
+    make test     # the project's tcltest cases, on the built views, extracted netlists and Liberty
     make check    # make, the project's tests, and the signoff run
 
 `make update` copies rebuilt LEF, Liberty and Verilog over the committed views. The build needs
