@@ -13,21 +13,37 @@ Step times
 ----------
 
 Each landing records its measured step times here. The figures below come from ``bash .ci/run``
-with an empty HOME on a clean clone of commit c7a8d73, run once on 8 cores and once under
+with an empty HOME on a clean clone of commit 0738896, run once on 8 cores and once under
 ``taskset -c 0,1`` on 2 of them with TERM, LANG, LC_ALL and COLUMNS unset.
 
 ====================================  ===========  =========  ============
 Step                                  Budget (2)   8 cores    2 cores
 ====================================  ===========  =========  ============
-Layout, LEF and extraction            4 min        4 s        3 s
-Characterisation, two corners         12 min       21 s       26 s
-``make test`` and the template proof  2 min        52 s       49 s
+Layout, LEF and extraction            4 min        8 s        10 s
+Characterisation, two corners         12 min       333 s      488 s
+``make test`` and the template proof  2 min        79 s       80 s
 Routed block                          5 min        not built  not built
-Signoff run                           30 min       9 s        12 s
-Whole run                             60 min       86 s       90 s
+Signoff run                           30 min       17 s       32 s
+Whole run                             60 min       438 s      610 s
 ====================================  ===========  =========  ============
 
-About 10 s of each characterisation run is ngspice reading the kit's models, once per cell
-and corner. ``make test`` ran 279 cases, of which the Magic runs of ``tests/build.test`` and
-``tests/template.test`` and the ngspice runs of ``tests/char.test`` and ``tests/spice.test``
-take most of the time. The signoff run holds no bench and no fault yet.
+The flip-flop takes most of the characterisation, so ``make`` starts both of its corners first.
+Each characterisation run below is one process, timed by ``char/char.tcl`` in the 2-core run.
+About 8 s of each is ngspice reading the kit's models, as the strap's runs, which hold no
+transient, show. The flip-flop reads them three times a corner (leakage, clock to output,
+sweeps).
+
+========================  ===========  ============  ===========  ============
+Cell                      tt           Transients    ss           Transients
+========================  ===========  ============  ===========  ============
+``fraytick__tgdff_1``     216.6 s      232           318.8 s      240
+``fraytick__tgmux2_1``    93.7 s       30            169.5 s      31
+``fraytick__ringinv_1``   19.3 s       5             28.1 s       6
+``fraytick__strap_2``     8.5 s        0             7.6 s        0
+========================  ===========  ============  ===========  ============
+
+The flip-flop's sweeps run with a 5 ps step limit. The CLKD constraints of ``errdff`` are not
+characterised yet, so the time a corner that includes them is still an open item. ``make test``
+ran 322 cases, of which the Magic runs of ``tests/build.test`` and ``tests/template.test`` and
+the ngspice runs of ``tests/char.test``, ``tests/flop.test`` and ``tests/spice.test`` take most
+of the time. The signoff run holds no bench and no fault yet.

@@ -232,7 +232,9 @@ in 5b1d534. Two cases hold, one holds in part, and one is wrong.
        grid is kept because bisection alone is enough.
      - Cost decks of this review. The characteriser's step limit and its
        measured time a corner, CLKD arcs included, in the CI record
-     - run yes, test no
+     - run yes; step limit and the time a corner without the CLKD arcs
+       (``doc/ci.rst``), seeded sweeps of three copies in place of
+       bisection (sixth review)
    * - 3
      - C2MOS retention is measured with the data input in its easy state.
        Wrong. The inner node of the stack stays within 2 mV of its rail
