@@ -115,3 +115,11 @@ proc fraytick::supply_pins {width first_index} {
     pin VPB nwell 0.0 [expr {$pitch}] 0.0 [expr {$pitch}] [expr {$first_index + 2}] inout power
     pin VNB pwell 0.0 0.0 0.0 0.0 [expr {$first_index + 3}] inout ground
 }
+
+# a column's sources on one side to both rails, on li1
+proc fraytick::tie_sources {column side} {
+    set x [lindex [dict get $column n diffs] [expr {$side eq "left" ? 0 : 1}]]
+    set half [expr {$template::mcon / 2.0}]
+    li [expr {$x - $half}] 0.0 [expr {$x + $half}] [lindex [dict get $column n li_y] 0]
+    li [expr {$x - $half}] [lindex [dict get $column p li_y] 1] [expr {$x + $half}] $template::pitch
+}

@@ -7,12 +7,10 @@ fraytick::slice fraytick__ringinv_1 -sites 3 {
     set down [dict get $column n]
     set up [dict get $column p]
 
-    # sources to the rails
-    lassign [dict get $down diffs] source drain
+    fraytick::tie_sources $column left
+    set drain [lindex [dict get $down diffs] 1]
     lassign [dict get $down li_y] nfet_bottom nfet_top
     lassign [dict get $up li_y] pfet_bottom pfet_top
-    fraytick::li [expr {$source - 0.085}] 0.0 [expr {$source + 0.085}] $nfet_bottom
-    fraytick::li [expr {$source - 0.085}] $pfet_top [expr {$source + 0.085}] $fraytick::template::pitch
 
     # drains to the output track
     set low [expr {$nfet_top - 0.17}]

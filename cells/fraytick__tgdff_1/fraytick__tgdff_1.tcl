@@ -43,16 +43,12 @@ proc fraytick::tgdff::inverter {name gate side lane_x {span {0.65 1.635}} {wp 0.
     set column [fraytick::column $name $gate -wp $wp]
     lassign [dict get $column n diffs] left right
     if {$side eq "right"} {
-        set source $left
         set drain $right
+        fraytick::tie_sources $column left
     } else {
-        set source $right
         set drain $left
+        fraytick::tie_sources $column right
     }
-    set nfet_bottom [lindex [dict get $column n li_y] 0]
-    set pfet_top [lindex [dict get $column p li_y] 1]
-    fraytick::li [expr {$source - $half}] 0.0 [expr {$source + $half}] $nfet_bottom
-    fraytick::li [expr {$source - $half}] $pfet_top [expr {$source + $half}] $fraytick::template::pitch
 
     # a lane that runs on past the jogs sits too close to its drain strip, so the gap is filled
     lassign $span low high

@@ -23,16 +23,6 @@ proc fraytick::tgmux2::strip {column side x1 x2} {
     fraytick::li $x1 [expr {$n_top - $jog}] $x2 [expr {$p_bottom + $jog}]
 }
 
-# sources on one side of a column to the rails
-proc fraytick::tgmux2::sources {column side} {
-    variable half
-    set x [contact $column n $side]
-    lassign [dict get $column n li_y] n_bottom n_top
-    lassign [dict get $column p li_y] p_bottom p_top
-    fraytick::li [expr {$x - $half}] 0.0 [expr {$x + $half}] $n_bottom
-    fraytick::li [expr {$x - $half}] $p_top [expr {$x + $half}] $fraytick::template::pitch
-}
-
 # li at gate pad height from a column's pad to x
 proc fraytick::tgmux2::pad_join {column x} {
     lassign [dict get $column n pad_x] pad_left pad_right
@@ -58,13 +48,13 @@ fraytick::slice fraytick__tgmux2_1 -sites 13 {
 
     # X on the left strip
     fraytick::tgmux2::strip $output left [expr {$out - $half}] [expr {$out + $half}]
-    fraytick::tgmux2::sources $output right
+    fraytick::tie_sources $output right
 
     # mb to the output gate
     set mb_strip [expr {[lindex [dict get $buffer n pad_x] 0] - $jog}]
     fraytick::tgmux2::strip $buffer left [expr {$mb_strip - $jog}] $mb_strip
     fraytick::tgmux2::pad_join $output $mb_strip
-    fraytick::tgmux2::sources $buffer right
+    fraytick::tie_sources $buffer right
 
     # m: left strip to the buffer gate. The sb join shuts in the sb-side nfet's m contact,
     # so it comes out on met1, and the pfet contacts meet over the top of the pair.
@@ -111,7 +101,7 @@ fraytick::slice fraytick__tgmux2_1 -sites 13 {
     set sb_strip [expr {[lindex [dict get $select n pad_x] 0] - $jog}]
     fraytick::tgmux2::strip $select left [expr {$sb_strip - $jog}] $sb_strip
     fraytick::tgmux2::pad_join $pass_sb $sb_strip
-    fraytick::tgmux2::sources $select right
+    fraytick::tie_sources $select right
 
     # S: both gates on met1, the pin on the select gate's pad out to the next vertical track
     set y [lindex $tracks 2]
