@@ -7,6 +7,7 @@ namespace eval fraytick {
 source [file join $fraytick::here template.tcl]
 source [file join $fraytick::here device.tcl]
 source [file join $fraytick::here wire.tcl]
+source [file join $fraytick::here flop.tcl]
 
 # Draw a slice: the frame, then the body, flattened into NAME and written as .mag, GDS and LEF.
 # usage: fraytick::slice NAME -sites N ?-taps 0|1? BODY
