@@ -215,7 +215,7 @@ in 5b1d534. Two cases hold, one holds in part, and one is wrong.
        such a crossing.
      - DRC run of the rail openings. Trial ``delaymon`` wiring through a
        rail opening, with signoff DRC, abutment and LVS
-     - run yes, test no
+     - run yes, trial yes; no drawn slice keeps a marked column
    * - 2
      - Setup and hold characterisation overruns its 12-minute share. Holds
        in part. The plan's 15 ms per transistor-ns is a property of the
@@ -315,6 +315,70 @@ openings and a li1 net crossing under each:
 The trial checks the rail only. Whether a slice column leaves li1 free from
 the rail to the pin, past the device bands, is what the trial wiring of
 ``delaymon`` must show.
+
+Case 1, trial wiring
+~~~~~~~~~~~~~~~~~~~~
+
+The trial draws a structure of the strap and a seven-site slice of two
+inverters over a wiring channel of three tracks below the VGND rail. The
+slice's marked column at x = 1.61 um has its li1 rail strip opened by 0.51 um
+and its mcon left out. Net GAP comes up the channel, passes under the met1
+rail through the opening and joins the gate pad of inverter A, which reaches
+the marked column. Net END goes round the row's left end and along the free
+met1 track at y = 1.19 um to inverter B. Signoff passes drc, abutment and lvs
+of the slice beside ``ringinv`` and the strap, and drc and lvs of the
+structure, which is a block (row = false) with its own schematic.
+
+Three things needed care. Erasing the rail's mcon also erases its met1, and
+the 0.17 um hole left in the rail breaks met1.7 (a met1 shape with a hole
+must cover 0.14 um2), so the rail's met1 is painted back over the opening.
+A li1 net that turns round a row's end must keep its centre 0.255 um from
+the end, which passes, while 0.25 um breaks li.3 in both Magic and KLayout,
+so the first column a channel net can use lies two sites out. A port stub
+that runs only 0.23 um from its mcon to the structure's edge holds 0.0786 um2
+of met1, under the 0.083 um2 of met1.6, so port stubs are drawn at the
+mcon pad's height.
+
+A survey of the drawn slices reads each vertical track from an opened rail
+to the first li1 of another net, with li1 spacing kept. No slice keeps a
+marked column, and only these pins can be reached through a VGND opening
+(an asterisk marks a pin whose notch must be filled with li1 of its own net):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Reached from VGND
+     - Not reached
+   * - ``ringinv_1``
+     - Y only from the edge column at 1.15 um
+     - A
+   * - ``tgmux2_1``
+     - A1 at 3.45 um, A0* at 3.91 um (adjacent sites, so one of the two)
+     - S, and X only from the edge column
+   * - ``tgdff_1``
+     - D* at 4.37 um, Q at 12.19 um
+     - CLK
+   * - ``errdff_1``
+     - D* at 4.37 um, Q* at 11.73 um, ERR* at 13.11 um
+     - CLK, CLKD (CLKD only from the edge column)
+
+From VPWR, only Q and ERR of ``errdff`` and Q of ``tgdff`` are reached. The
+delay monitor's select lines and the error-detecting flop's clocks therefore
+reach their pins over met1 from a row end or need a marked column, which
+stays open for ``delaymon``. The trial and the survey are re-run with::
+
+   mkdir -p build/run/review-rail && (cd build/run/review-rail && \
+     FRAYTICK_CELL=rail_crossing FRAYTICK_SOURCE=$PWD/../../../tests/cases/review \
+     FRAYTICK_BUILD=$PWD/../../review-rail magic -dnull -noconsole \
+     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+     ../../../scripts/layout.tcl </dev/null >layout.out 2>&1)
+   signoff run tests/cases/review/rail_crossing_slice.toml --only drc,abutment,lvs
+   signoff run tests/cases/review/rail_crossing_structure.toml --only drc,lvs
+   $PYTHON_EXE tests/cases/review/rail_crossing_survey.py \
+     build/gds/fraytick__{ringinv_1,tgmux2_1,tgdff_1,errdff_1}.gds
+
+The survey's own tests are in ``tests/rail_survey.test``.
 
 Case 2, characterisation cost
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
