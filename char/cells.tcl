@@ -26,3 +26,14 @@ fraytick::char::cell fraytick__tgdff_1 {
     next_state D
     storage {m1 master m2 !master m3 master s1 !state s2 state s3 !state}
 }
+
+# the shadow latch holds D while CLKD is low; x is the comparator's node
+fraytick::char::cell fraytick__errdff_1 {
+    kind flipflop
+    pins {D input CLK input CLKD input Q output ERR output}
+    function {Q IQ ERR IQ^IQS}
+    clock CLK
+    next_state D
+    shadow_clock CLKD
+    storage {m1 master m2 !master m3 master s1 !state s2 state s3 !state h1 shadow h2 !shadow h3 shadow x !error}
+}

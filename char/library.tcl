@@ -8,9 +8,12 @@ source [file join $fraytick::char::root fraytick template.tcl]
 
 namespace eval fraytick::char {
 
+    # phases: the first scale of the settling phases of the error-detecting
+    # flop's rows, where Q and ERR under 40 fF must settle to 0.1% of vdd;
+    # the copies of the smaller loads start at half of it
     variable corners {
-        tt {library fraytick__tt_025C_1v80 process tt temp 25 vdd 1.8}
-        ss {library fraytick__ss_100C_1v60 process ss temp 100 vdd 1.6}
+        tt {library fraytick__tt_025C_1v80 process tt temp 25 vdd 1.8 phases 1.5}
+        ss {library fraytick__ss_100C_1v60 process ss temp 100 vdd 1.6 phases 2.5}
     }
 
     # table grid: input slews (ns, 20-80%) and loads (fF)
@@ -38,7 +41,7 @@ proc fraytick::char::cell {name body} {
     variable cells
     variable supplies
     set entry [dict create kind combinational pins {} function {} supplies $supplies dont_use 0 \
-        clock {} next_state {} storage {}]
+        clock {} next_state {} shadow_clock {} storage {}]
     if {[llength $body] % 2} {
         fail "cell $name: its entry is not a list of keys and values"
     }

@@ -111,17 +111,37 @@ proc one_table {timing_body kind where} {
     return [lindex $tables 0 1]
 }
 
+# the attribute of a group that names two variables, which groups does not read
+proc sequential_attribute {cell_body group name} {
+    set pattern "\\m$group"
+    append pattern {\s*\([^)]*\)\s*\{}
+    if {[regexp -indices $pattern $cell_body match]} {
+        return [attribute [group_body $cell_body [lindex $match 0]] $name]
+    }
+    return ""
+}
+
+# An edge-sensitive path of the flop's output keeps the sense of the data; an
+# output that compares the flop with the latch has no sense.
+proc edge_path {edge related name function next_state where} {
+    if {![regexp {^\w+$} $next_state]} {
+        fail "$where is edge-triggered, and the cell has no ff or latch group with a plain data input"
+    }
+    set sense [expr {$function eq "IQ" ? "+" : ""}]
+    return "($edge $related => ($name $sense: $next_state))"
+}
+
 proc specify_lines {cell_body} {
     global slew_ns load_pf constraint_slew_ns
-    # the ff group names two variables, which groups does not read
-    set next_state ""
-    if {[regexp -indices {\mff\s*\([^)]*\)\s*\{} $cell_body match]} {
-        set next_state [attribute [group_body $cell_body [lindex $match 0]] next_state]
+    set next_state [sequential_attribute $cell_body ff next_state]
+    if {$next_state eq ""} {
+        set next_state [sequential_attribute $cell_body latch data_in]
     }
     set paths [dict create]
     set checks {}
     foreach pin [groups $cell_body pin] {
         lassign $pin name body
+        set function [string trim [attribute $body function] "()"]
         set constraints [dict create]
         foreach timing [groups $body timing] {
             set timing_body [lindex $timing 1]
@@ -132,18 +152,24 @@ proc specify_lines {cell_body} {
             set type [attribute $timing_body timing_type]
             set where "pin $name from $related"
             switch -- $type {
-                "" - combinational - rising_edge {
+                "" - combinational - rising_edge - falling_edge {
                     set delays {}
                     foreach kind {cell_rise cell_fall} {
                         lappend delays [format %.4f [entry [one_table $timing_body $kind $where] $slew_ns $load_pf]]
                     }
-                    if {$type eq "rising_edge"} {
-                        if {![regexp {^\w+$} $next_state]} {
-                            fail "$where is edge-triggered, and the cell has no ff group with a plain next_state"
+                    switch -- $type {
+                        rising_edge { set path [edge_path posedge $related $name $function $next_state $where] }
+                        falling_edge { set path [edge_path negedge $related $name $function $next_state $where] }
+                        default {
+                            set path "($related => $name)"
+                            set when [attribute $timing_body when]
+                            if {$when ne ""} {
+                                if {![regexp {^!?\w+$} $when]} {
+                                    fail "$where has the condition '$when', which has no specify form here"
+                                }
+                                set path "if ($when) $path"
+                            }
                         }
-                        set path "(posedge $related => ($name +: $next_state))"
-                    } else {
-                        set path "($related => $name)"
                     }
 
                     # a path of both senses (a select) takes the slower of each edge
@@ -155,14 +181,21 @@ proc specify_lines {cell_body} {
                 setup_rising - hold_rising {
                     foreach {kind edge} {rise_constraint posedge fall_constraint negedge} {
                         set table [one_table $timing_body $kind $where]
-                        dict set constraints $edge $type [format %.4f [entry $table $constraint_slew_ns $constraint_slew_ns]]
+                        dict set constraints $related $edge $type [format %.4f [entry $table $constraint_slew_ns $constraint_slew_ns]]
                     }
-                    dict set constraints related $related
                 }
                 min_pulse_width {
+                    set found 0
                     foreach {kind edge} {rise_constraint posedge fall_constraint negedge} {
+                        if {![llength [groups $timing_body $kind]]} {
+                            continue
+                        }
                         set width [line_entry [one_table $timing_body $kind $where] $constraint_slew_ns]
                         lappend checks "    \$width($edge $related, [format %.4f $width]);"
+                        incr found
+                    }
+                    if {!$found} {
+                        fail "$where gives no pulse width"
                     }
                 }
                 default {
@@ -170,17 +203,19 @@ proc specify_lines {cell_body} {
                 }
             }
         }
-        foreach edge {posedge negedge} {
-            if {![dict exists $constraints $edge]} {
-                continue
-            }
-            foreach type {setup_rising hold_rising} {
-                if {![dict exists $constraints $edge $type]} {
-                    fail "pin $name has no [string map {_rising ""} $type] for its $edge"
+        dict for {related edges} $constraints {
+            foreach edge {posedge negedge} {
+                if {![dict exists $edges $edge]} {
+                    continue
                 }
+                foreach type {setup_rising hold_rising} {
+                    if {![dict exists $edges $edge $type]} {
+                        fail "pin $name has no [string map {_rising ""} $type] for its $edge against $related"
+                    }
+                }
+                lappend checks "    \$setuphold(posedge $related, $edge $name,\
+                    [dict get $edges $edge setup_rising], [dict get $edges $edge hold_rising]);"
             }
-            lappend checks "    \$setuphold(posedge [dict get $constraints related], $edge $name,\
-                [dict get $constraints $edge setup_rising], [dict get $constraints $edge hold_rising]);"
         }
     }
     set lines {}

@@ -681,7 +681,7 @@ test char-merge-library {the merged library carries its header, every cell and b
         [regexp {nom_voltage : 1.6000000000;} $text] [regexp {cell \("fraytick__strap_2"\) \{\s+area : 2.5024000000;\s+dont_touch : true;} $text]
 } -cleanup {
     file delete -force $build
-} -result {0 1 4 1 1 1}
+} -result {0 1 5 1 1 1}
 
 test char-merge-row-deleted {a fragment with a table row deleted fails the merge and leaves no library} -body {
     set build [char_stub_fragments merge-row]
@@ -785,6 +785,36 @@ test char-built-max-capacitance {in each built library every output's largest-sl
     }
     list $missing $over
 } -result {{} {}}
+
+# The hold of D against rising CLKD keeps next-cycle data out of the shadow latch, and the
+# constraint a block places on CLKD rests on it, so each corner's library must carry it.
+test char-built-clkd-hold {each built library gives fraytick__errdff_1 setup and hold of D against rising CLKD} -body {
+    set found {}
+    dict for {corner conditions} $fraytick::char::corners {
+        set text [char_read [file join $root build lib [dict get $conditions library].lib]]
+        set kinds {}
+        foreach {cell cell_body} [concat {*}[liberty::groups $text cell]] {
+            if {$cell ne "fraytick__errdff_1"} {
+                continue
+            }
+            foreach {pin body} [concat {*}[liberty::groups $cell_body pin]] {
+                if {$pin ne "D"} {
+                    continue
+                }
+                foreach {name timing} [concat {*}[liberty::groups $body timing]] {
+                    if {[liberty::attribute $timing related_pin] ne "CLKD"} {
+                        continue
+                    }
+                    set tables [expr {[llength [liberty::groups $timing rise_constraint]] +
+                        [llength [liberty::groups $timing fall_constraint]]}]
+                    lappend kinds [liberty::attribute $timing timing_type]/$tables
+                }
+            }
+        }
+        lappend found $corner [lsort $kinds]
+    }
+    set found
+} -result {tt {hold_rising/2 setup_rising/2} ss {hold_rising/2 setup_rising/2}}
 
 if {[info exists char_fragments]} {
     file delete -force $char_fragments

@@ -181,11 +181,120 @@ test flop-storage-level {storage nodes follow the master while the clock is low 
 
 test flop-storage-garbled {a storage level that names nothing known is an error} -body {
     fraytick::char::storage_level slave [dict create CLK 0 D 1 Q 0]
-} -returnCodes error -match glob -result {*not state, !state, master or !master*}
+} -returnCodes error -match glob -result {*not state, master, shadow or error, or the inverse of one*}
 
 test flop-entry-needs-clock {a flip-flop entry without a clock is an error} -body {
     fraytick::char::flop_pins [dict create kind flipflop pins {D input Q output} clock {} next_state D]
 } -returnCodes error -match glob -result {*needs clock*}
+
+# the shadow latch of the error-detecting flop
+test flop-shadow-level {the shadow latch follows D while CLKD is low and holds Q xor ERR while it is high} -body {
+    set open [dict create CLK 1 D 1 Q 0 CLKD 0 ERR 1]
+    set closed [dict create CLK 1 D 1 Q 1 CLKD 1 ERR 1]
+    list [fraytick::char::storage_level shadow $open] [fraytick::char::storage_level !shadow $open] \
+        [fraytick::char::storage_level shadow $closed] [fraytick::char::storage_level !error $closed]
+} -result {1 0 0 0}
+
+test flop-shadow-states {the leakage states drop an open shadow latch whose ERR is not Q xor D} -body {
+    set states [fraytick::char::leakage_states [dict create CLK CLK D D Q Q CLKD CLKD ERR ERR]]
+    set wrong 0
+    foreach state $states {
+        if {![dict get $state CLKD] && [dict get $state ERR] != ([dict get $state D] ^ [dict get $state Q])} {
+            incr wrong
+        }
+    }
+    list [llength $states] $wrong [llength [fraytick::char::leakage_states [dict create CLK CLK D D Q Q]]]
+} -result {24 0 8}
+
+test flop-shadow-one-output {a flop with a shadow clock and one output is an error} -body {
+    fraytick::char::shadow_pins [dict create pins {D input CLK input CLKD input Q output} shadow_clock CLKD]
+} -returnCodes error -match glob -result {*needs two outputs*}
+
+test flop-shadow-roles {the shadow latch's trials clock CLKD, hold CLK high and watch ERR} -body {
+    set entry [dict create pins {D input CLK input CLKD input Q output ERR output} clock CLK next_state D \
+        shadow_clock CLKD]
+    set main [fraytick::char::main_roles $entry]
+    set late [fraytick::char::shadow_roles $entry]
+    list [dict get $main held] [dict get $late clock] [dict get $late output] [dict get $late held] \
+        [fraytick::char::pass_level $main 0] [fraytick::char::pass_level $late 0]
+} -result {{CLKD low} CLKD ERR {CLK high} 0 1}
+
+test flop-shadow-model {CLK loads D into Q, an open latch follows D, and ERR is Q xor the latch} -body {
+    set state [dict create CLK 0 D 1 CLKD 1 Q 0 SH 0 ERR 0]
+    set loaded [fraytick::char::shadow_model $state {CLK 1}]
+    set opened [fraytick::char::shadow_model $loaded {CLKD 0}]
+    set moved [fraytick::char::shadow_model $opened {D 0}]
+    lmap after [list $loaded $opened $moved] {list [dict get $after Q] [dict get $after SH] [dict get $after ERR]}
+} -result {{1 0 1} {1 1 0} {1 0 1}}
+
+# every arc of Q and ERR in both states of the other store, and each input edge once with
+# no output moving, from the events that the shadow row runs
+test flop-shadow-events-cover {the shadow row's events take every arc of ERR in both states} -body {
+    set roles {CLK CLK D D CLKD CLKD}
+    set state [dict create CLK 0 D 0 CLKD 0 Q 0 SH 0 ERR 0]
+    set found {}
+    set first 1
+    foreach event [fraytick::char::shadow_events CLK CLKD D] {
+        set after [fraytick::char::shadow_model $state $event]
+        if {!$first} {
+            lassign $event pin level
+            set moved 0
+            foreach role {Q ERR} {
+                if {[dict get $after $role] != [dict get $state $role]} {
+                    set other [expr {$pin eq "CLK" ? "SH[dict get $state SH]" : "Q[dict get $state Q]"}]
+                    lappend found "$pin $role [expr {[dict get $after $role] ? "rise" : "fall"}] $other"
+                    incr moved
+                }
+            }
+            if {!$moved} {
+                lappend found "$pin [expr {$level ? "rise" : "fall"}] quiet"
+            }
+        }
+        set first 0
+        set state $after
+    }
+    set wanted {}
+    foreach direction {rise fall} {
+        foreach other {SH0 SH1} {
+            lappend wanted "CLK ERR $direction $other" "CLK Q $direction $other"
+        }
+        foreach pin {CLKD D} {
+            foreach other {Q0 Q1} {
+                lappend wanted "$pin ERR $direction $other"
+            }
+        }
+        foreach pin {CLK D CLKD} {
+            lappend wanted "$pin $direction quiet"
+        }
+    }
+    set missing {}
+    foreach item $wanted {
+        if {$item ni $found} {
+            lappend missing $item
+        }
+    }
+    set missing
+} -result {}
+
+test flop-pass-level-garbled {an expectation that is neither stored nor differs is an error} -body {
+    fraytick::char::pass_level [dict create expect inverted] 1
+} -returnCodes error -match glob -result {*neither stored nor differs*}
+
+test flop-held-garbled {a held pin that is neither low nor high is an error} -body {
+    fraytick::char::drive_held nosession [dict create held [dict create CLK first]] 0 1.8
+} -returnCodes error -match glob -result {*neither low nor high*}
+
+test flop-preloaded-missing {a trial for a level that no sweep session starts at is an error} -body {
+    fraytick::char::preloaded [dict create 0 spice1] 1
+} -returnCodes error -match glob -result {*no sweep session starts at level 1*}
+
+test flop-start-limits {a copy must start within a tenth of vdd of its preloaded level} -body {
+    set times {0 1e-9}
+    list [catch {fraytick::char::check_start $times {0.179 0.0} 0 1.8}] \
+        [catch {fraytick::char::check_start $times {0.181 0.0} 0 1.8}] \
+        [catch {fraytick::char::check_start $times {1.621 1.8} 1 1.8}] \
+        [catch {fraytick::char::check_start $times {1.619 1.8} 1 1.8}]
+} -result {0 1 0 1}
 
 # Liberty tables of other shapes
 
@@ -329,6 +438,58 @@ test flop-ngspice-setup-fall {at tt, D falling by the Liberty's setup meets the 
     set setup [flop_constraint tt setup fall]
     lassign [flop_setup_run setup $setup [expr {$setup - 6e-12}]] early late
     list [expr {$early < 0.18}] [expr {$late > 0.18}]
+} -result {1 1}
+
+# Two copies of the extracted error-detecting flop at tt with 2 fF on ERR, one with
+# 0.5 fF and one with 40 fF on Q. CLKD is high with the shadow latch at 0, and a CLK
+# edge stores a rising D. Returns the CLK to Q and CLK to ERR delays of both, s.
+proc errflop_load_run {} {
+    global root env
+    set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fraytick-flop-[pid]-qload]
+    file delete -force $folder
+    file mkdir $folder
+    set ramp [expr {0.04e-9 / 0.6}]
+    set edge 3e-9
+    set lines [list "* CLK to ERR of fraytick__errdff_1 at tt against the load on Q" \
+        ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+        ".include \"[file join $root build extracted fraytick__errdff_1.spice]\"" \
+        ".temp 25" ".option rshunt=1e18" \
+        "vpwr vpwr 0 1.8" \
+        [format "vclk clk 0 pwl(0 0 %.6g 0 %.6g 1.8 %.6g 1.8 %.6g 0 %.6g 0 %.6g 1.8)" \
+            0.5e-9 [expr {0.5e-9 + $ramp}] 1.5e-9 [expr {1.5e-9 + $ramp}] [expr {$edge - $ramp / 2}] [expr {$edge + $ramp / 2}]] \
+        "vclkd clkd 0 pwl(0 0 0.5n 0 0.51n 1.8)" \
+        "vd d 0 pwl(0 0 2n 0 2.01n 1.8)"]
+    foreach k {0 1} load {0.5f 40f} {
+        lappend lines "x$k d clk clkd q$k e$k vpwr 0 vpwr 0 fraytick__errdff_1" "cq$k q$k 0 $load" "ce$k e$k 0 2f"
+    }
+    lappend lines ".control" "tran 5p 8n"
+    foreach k {0 1} {
+        lappend lines "meas tran q$k trig v(clk) val=0.9 rise=2 targ v(q$k) val=0.9 rise=1 td=2.5n" \
+            "meas tran e$k trig v(clk) val=0.9 rise=2 targ v(e$k) val=0.9 rise=1 td=2.5n"
+    }
+    lappend lines ".endc" ".end"
+    set channel [open [file join $folder load.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    set output [exec env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder HOME=$folder \
+        ngspice -b load.sp 2>@1]
+    file delete -force $folder
+    set found {}
+    foreach name {q0 e0 q1 e1} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} {
+            error "the deck printed no $name: $output"
+        }
+        lappend found $value
+    }
+    return $found
+}
+
+test flop-ngspice-err-q-load {at tt, ERR's delay from CLK stays within 1% when Q's load goes from 0.5 to 40 fF} -body {
+    lassign [errflop_load_run] q_light err_light q_heavy err_heavy
+    list [expr {$q_heavy > 2.0 * $q_light}] [expr {abs($err_heavy - $err_light) < 0.01 * $err_light}]
 } -result {1 1}
 
 cleanupTests

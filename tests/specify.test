@@ -192,7 +192,44 @@ test specify-flop-unknown-type {a timing type with no specify form fails} -body 
 test specify-flop-no-ff {an edge-triggered arc in a cell without an ff group fails} -body {
     set lib [flop_variant {next_state : "D";} {next_state : "!D";}]
     lassign [specify $lib $flop_verilog] status written message
-    list $status $written [string match "*no ff group with a plain next_state*" $message]
+    list $status $written [string match "*no ff or latch group with a plain data input*" $message]
+} -result {fail 0 1}
+
+# the error-detecting flop: a latch beside the flop, edge paths of ERR without a sense,
+# a conditional path through the open latch, and constraints against two clocks
+set errflop_verilog [file join $root cells fraytick__errdff_1 fraytick__errdff_1.v]
+
+proc errflop_variant {args} {
+    global cases
+    return [write_text errflop_variant.lib [string map $args [read_text [file join $cases errflop.lib]]]]
+}
+
+test specify-errflop-lines {every path of Q and ERR, both clocks' pulse widths and both clocks' constraints} -body {
+    lassign [specify [file join $cases errflop.lib] $errflop_verilog] status text
+    list $status [block $text]
+} -result {ok {{    // constraints at 0.01 ns clock and data slews} {    (posedge CLK => (Q +: D)) = (0.3230, 0.4230);} {    (posedge CLK => (ERR : D)) = (0.5230, 0.6230);} {    (negedge CLKD => (ERR : D)) = (0.7230, 0.8230);} {    if (!CLKD) (D => ERR) = (0.9230, 0.9630);} {    $width(posedge CLK, 0.2110);} {    $width(negedge CLK, 0.2330);} {    $width(negedge CLKD, 0.2440);} {    $setuphold(posedge CLK, posedge D, 0.0110, 0.0240);} {    $setuphold(posedge CLK, negedge D, 0.0410, -0.0180);} {    $setuphold(posedge CLKD, posedge D, 0.0480, -0.0220);} {    $setuphold(posedge CLKD, negedge D, 0.0360, -0.0360);}}}
+
+test specify-errflop-condition {a condition with no specify form fails and writes nothing} -body {
+    set lib [errflop_variant {when : "!CLKD";} {when : "!CLKD & CLK";}]
+    lassign [specify $lib $errflop_verilog] status written message
+    list $status $written [string match "*has the condition '!CLKD & CLK'*" $message]
+} -result {fail 0 1}
+
+test specify-errflop-no-width {a pulse width group without a table fails} -body {
+    set lib [errflop_variant {fall_constraint (width_template) {
+          index_1 ("0.01, 0.5, 1.5");
+          values ("0.244, 0.87, 2.5");
+        }} {}]
+    lassign [specify $lib $errflop_verilog] status written message
+    list $status $written [string match "*pin CLKD from CLKD gives no pulse width*" $message]
+} -result {fail 0 1}
+
+test specify-errflop-no-latch-hold {a setup against CLKD without its hold fails, although CLK has both} -body {
+    set lib [errflop_variant {related_pin : "CLKD";
+        timing_type : hold_rising;} {related_pin : "CLKD";
+        timing_type : setup_rising;}]
+    lassign [specify $lib $errflop_verilog] status written message
+    list $status $written [string match "*pin D has no hold for its posedge against CLKD*" $message]
 } -result {fail 0 1}
 
 test specify-flop-off-grid {a constraint table without the 0.01 ns point fails} -body {

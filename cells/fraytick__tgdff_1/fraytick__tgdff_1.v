@@ -34,7 +34,7 @@ module fraytick__tgdff_1 (
     // from fraytick__tt_025C_1v80.lib at 0.04 ns input slew and 0.002 pF load
     // constraints at 0.01 ns clock and data slews
     (posedge CLK => (Q +: D)) = (0.3181, 0.2863);
-    $width(posedge CLK, 0.1908);
+    $width(posedge CLK, 0.1920);
     $width(negedge CLK, 0.2412);
     $setuphold(posedge CLK, posedge D, 0.0187, 0.0328);
     $setuphold(posedge CLK, negedge D, 0.0375, -0.0105);
