@@ -150,9 +150,10 @@ proc fraytick::spice::start {dir corner circuit args} {
 
     # arguments
     if {[llength $args] % 2} {
-        Fail USAGE "start DIR CORNER CIRCUIT ?-maymiss NAMES? ?-log FILE?"
+        Fail USAGE "start DIR CORNER CIRCUIT ?-maymiss NAMES? ?-log FILE? ?-header FILE?"
     }
     set maymiss {}
+    set header ""
     set log [file join $dir session.log]
     foreach {option value} $args {
         switch -- $option {
@@ -163,6 +164,9 @@ proc fraytick::spice::start {dir corner circuit args} {
             }
             -log {
                 set log $value
+            }
+            -header {
+                set header $value
             }
             default {
                 Fail USAGE "unknown option $option"
@@ -194,19 +198,27 @@ proc fraytick::spice::start {dir corner circuit args} {
         }
     }
 
-    # models
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        Fail MODELS "PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        Fail MODELS "no models file $models"
-    }
-    set channel [open $models]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\s*\\.lib\\s+$process\\s*\$" $text]} {
-        Fail MODELS "no section $process in $models"
+    # Models: the kit's section of the corner, or a header that another tool
+    # wrote with the models, temperature, options and parameters of its run.
+    if {$header ne ""} {
+        if {![file readable $header]} {
+            Fail MODELS "no header file $header"
+        }
+        set header [file normalize $header]
+    } else {
+        if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+            Fail MODELS "PDK_ROOT is not set"
+        }
+        set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+        if {![file readable $models]} {
+            Fail MODELS "no models file $models"
+        }
+        set channel [open $models]
+        set text [read $channel]
+        close $channel
+        if {![regexp -nocase -line "^\\s*\\.lib\\s+$process\\s*\$" $text]} {
+            Fail MODELS "no section $process in $models"
+        }
     }
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} {
@@ -226,10 +238,14 @@ proc fraytick::spice::start {dir corner circuit args} {
         close $channel
         set channel [open [file join $dir deck.sp] w]
         puts $channel "* fraytick session $process $temp $vdd"
-        puts $channel ".lib \"$models\" $process"
-        puts $channel ".temp $temp"
-        puts $channel ".option rshunt=1e18"
-        puts $channel ".param vdd=$vdd"
+        if {$header ne ""} {
+            puts $channel ".include \"$header\""
+        } else {
+            puts $channel ".lib \"$models\" $process"
+            puts $channel ".temp $temp"
+            puts $channel ".option rshunt=1e18"
+            puts $channel ".param vdd=$vdd"
+        }
         puts $channel [string trimright $circuit \n]
         puts $channel ".end"
         close $channel

@@ -6,10 +6,19 @@ lappend auto_path $root
 
 proc usage {} {
     puts stderr "usage: tclsh tests/all.tcl ?-dir DIR? ?PATTERN?"
+    puts stderr "       tclsh tests/all.tcl -corner NAME"
     exit 2
 }
 set folder $here
-if {[lindex $argv 0] eq "-dir"} {
+set corner ""
+if {[lindex $argv 0] eq "-corner"} {
+    if {[llength $argv] != 2} {
+        usage
+    }
+    set corner [lindex $argv 1]
+    set folder [file join $here suite]
+    set argv {}
+} elseif {[lindex $argv 0] eq "-dir"} {
     if {[llength $argv] < 2} {
         usage
     }
@@ -47,6 +56,7 @@ proc written_tests {file} {
 
 namespace eval runner {
     variable finished 0
+    variable unlisted {}
 }
 proc tcltest::cleanupTestsHook {} {
     set ::runner::finished 1
@@ -76,7 +86,10 @@ proc run_file {file} {
     return $problems
 }
 
-proc main {root folder pattern} {
+# Counted, a failure that signoff/pending does not list is reported by name and
+# counted in ::runner::unlisted instead of failing the run, so that the suite
+# can print the count as a figure for signoff to judge.
+proc main {root folder pattern {counted 0}} {
     if {![file isdirectory $folder]} {
         puts stderr "all.tcl: no folder $folder"
         return 1
@@ -152,9 +165,13 @@ proc main {root folder pattern} {
         puts stderr "all.tcl: $count(Failed) tests failed, but [llength $failures] failure reports were read"
         set status 1
     }
+    set ::runner::unlisted {}
     foreach name [lsort -unique $failures] {
         if {$name in $listed} {
             puts "listed miss: $name"
+        } elseif {$counted} {
+            puts "miss: $name"
+            lappend ::runner::unlisted $name
         } else {
             puts stderr "all.tcl: $name failed and is not listed in signoff/pending"
             set status 1
@@ -170,4 +187,34 @@ proc main {root folder pattern} {
     return $status
 }
 
+# The suite: one ngspice session for the corner runs every bench, prints each
+# figure as name = number for signoff, and the files in tests/suite check the
+# figures that signoff does not judge. Their failures are printed by name and
+# counted as the figure suite_misses, which a spec row holds at zero, so that a
+# failed check still leaves the other figures for signoff to read.
+if {$corner ne ""} {
+    source [file join $here suite suite.tcl]
+    foreach bench [lsort [glob -directory [file join $here suite] *.tcl]] {
+        if {[file tail $bench] ne "suite.tcl"} {
+            source $bench
+        }
+    }
+    if {[catch {
+        set settings [fraytick::suite::settings $corner [array get env]]
+        set suite_figures [fraytick::suite::run $settings {fraytick::suite::errdff}]
+    } message]} {
+        puts stderr "suite: $corner: $message"
+        exit 1
+    }
+    dict for {name value} $suite_figures {
+        puts [fraytick::suite::format_figure $name $value]
+    }
+    flush stdout
+}
+
+if {$corner ne ""} {
+    set status [main $root $folder $pattern 1]
+    puts [fraytick::suite::format_figure suite_misses [llength $::runner::unlisted]]
+    exit $status
+}
 exit [main $root $folder $pattern]

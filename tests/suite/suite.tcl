@@ -1,0 +1,142 @@
+package require fraytick::spice
+
+namespace eval fraytick::suite {
+    variable here [file dirname [file normalize [info script]]]
+
+    # transient step limit, s
+    variable step_limit 5e-12
+
+    # a level within this share of vdd of a rail is settled there
+    variable margin 0.1
+
+    variable cells {
+        fraytick__errdff_1 {D CLK CLKD Q ERR VPWR VGND VPB VNB}
+    }
+}
+
+proc fraytick::suite::fail {message} {
+    return -code error -errorcode {FRAYTICK SUITE} $message
+}
+
+# settings of the run from the environment that signoff gives a command bench
+proc fraytick::suite::settings {corner environment} {
+    set found [dict create corner $corner]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST step SIGNOFF_STEP vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
+        if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
+            fail "$name is not set; run the suite through signoff (signoff sim signoff/fraytick.toml suite)"
+        }
+        dict set found $key [dict get $environment $name]
+    }
+    foreach key {step vdd} {
+        set value [dict get $found $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$key is '$value', not a positive number"
+        }
+    }
+    if {![string is double -strict [dict get $found temp]]} {
+        fail "temp is '[dict get $found temp]', not a number"
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $found $key]]} {
+            fail "the $key [dict get $found $key] cannot be read"
+        }
+    }
+    if {[dict exists $environment SIGNOFF_CORNER] && [dict get $environment SIGNOFF_CORNER] ne $corner} {
+        fail "the suite was named corner $corner, but signoff runs [dict get $environment SIGNOFF_CORNER]"
+    }
+    if {[dict exists $environment SIGNOFF_DIR] && [dict get $environment SIGNOFF_DIR] ne ""} {
+        dict set found dir [file join [dict get $environment SIGNOFF_DIR] session]
+    } else {
+        dict set found dir [file join [file dirname [file dirname $fraytick::suite::here]] build run suite-$corner]
+    }
+    return $found
+}
+
+# every cell that a bench instantiates, with the ports that the bench wires
+proc fraytick::suite::check_netlist {path} {
+    variable cells
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    dict for {cell ports} $cells {
+        set pattern "(?in)^\\s*\\.subckt\\s+$cell\\s+([join $ports {\s+}])\\s*$"
+        if {![regexp $pattern $text]} {
+            fail "$path holds no .subckt $cell with the ports $ports"
+        }
+    }
+}
+
+proc fraytick::suite::number {value} {
+    if {![string is double -strict $value]} {
+        fail "'$value' is not a number"
+    }
+    return $value
+}
+
+# A level against the rails: 0 or 1 where it has settled, an error between.
+proc fraytick::suite::settled {fraction} {
+    variable margin
+    number $fraction
+    if {$fraction < $margin} {
+        return 0
+    }
+    if {$fraction > 1.0 - $margin} {
+        return 1
+    }
+    fail "a level of [format %.4f $fraction] of vdd has settled at neither rail"
+}
+
+# the value farthest from a target; the first one on a tie
+proc fraytick::suite::farthest {values target} {
+    if {![llength $values]} {
+        fail "no values to pick from"
+    }
+    set found ""
+    foreach value $values {
+        number $value
+        if {$found eq "" || abs($value - $target) > abs($found - $target)} {
+            set found $value
+        }
+    }
+    return $found
+}
+
+proc fraytick::suite::least {values} {
+    if {![llength $values]} {
+        fail "no values to pick from"
+    }
+    foreach value $values {
+        number $value
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc fraytick::suite::format_figure {name value} {
+    return [format "%s = %.6g" $name [number $value]]
+}
+
+# one session, one transient that every bench shares
+proc fraytick::suite::run {settings benches} {
+    variable step_limit
+    check_netlist [dict get $settings netlist]
+    set lines [list ".include \"[file normalize [dict get $settings netlist]]\""]
+    set stop 0.0
+    foreach bench $benches {
+        lappend lines {*}[${bench}::circuit $settings]
+        set stop [expr {max($stop, [${bench}::stop $settings])}]
+    }
+    set corner [dict create process [dict get $settings corner] temp [dict get $settings temp] \
+        vdd [dict get $settings vdd]]
+    set session [fraytick::spice::start [dict get $settings dir] $corner [join $lines \n] \
+        -header [dict get $settings header]]
+    set figures [dict create]
+    try {
+        fraytick::spice::run $session [format "tran %.6g %.9g" $step_limit $stop]
+        foreach bench $benches {
+            set figures [dict merge $figures [${bench}::figures $session $settings]]
+        }
+    } finally {
+        catch {fraytick::spice::stop $session}
+    }
+    return $figures
+}
