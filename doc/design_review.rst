@@ -265,7 +265,7 @@ in 5b1d534. Two cases hold, one holds in part, and one is wrong.
      - STA run of the two constraints. A test that both Liberty corners hold
        the arc, and a direct ``tgdff`` to ``errdff`` path in the routed block
        meeting hold against CLKD
-     - run yes, test no
+     - run yes; Liberty test yes (``char-built-clkd-hold``); block no
 
 Case 1, rail crossing
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1166,3 +1166,100 @@ The examination found the eight leakage states held by node sets at both
 corners, with wrong states showing on Q where node sets are left out, and a
 three-flop shift register working with clock ramps up to 2.5 ns at ss. Its
 energy and pin capacitance figures agreed with the plan's definitions.
+
+Seventh review
+--------------
+
+Drawing ``errdff`` and building the suite changed the plan: the cell's schematic (the
+main flop of ``tgdff``, a shadow latch with its own clock inverters, and a comparator of two
+transmission gates and an inverter driving ERR), its Liberty with a ``ff`` and a ``latch``
+group, the characterisation of the latch's setup, hold and pulse width against CLKD and of
+the arcs of ERR, the suite's 24-copy arrival sweep and the two planted faults. The changed
+plan was examined with only the requirements beside it. The examination simulated schematic
+decks at both corners. Its scratch files are not kept, so the table gives figures from the
+project's own runs only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 32 17 8
+
+   * - 
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Exists
+   * - 1
+     - The arcs of ERR are taken in one state of the other store: CLK to ERR
+       with the shadow latch at 0, and CLKD and D to ERR with the main flop
+       at 0. The other state is slower, because one comparator gate of each
+       pair turns on only after s3 has followed s2, and signoff takes the
+       slowest side state.
+     - high
+     - Holds. Every arc of ERR is now taken with the other store at 0 and
+       at 1 in one row of 30 events, and the table gives the slower state
+       with its slew and energy. Before the fix the arcs check failed nine
+       items, among them CLKD to ERR falling at tt (411.2 ps in the table,
+       609.1 ps in ngspice at 40 ps and 6 fF).
+     - signoff arcs of ``errdff`` at both corners; ``flop-shadow-events-cover``
+     - yes
+   * - 2
+     - With the comparator gated by Q, the load on Q sets the delay of ERR,
+       while the Liberty tables of ERR are indexed by ERR's own load.
+     - high
+     - Holds for the plan as first written. The comparator is gated by the
+       slave's inner nodes s2 and s3 instead. At tt with 2 fF on ERR, CLK to
+       ERR at 90% is 549.2 ps with 0.5 fF on Q and 546.8 ps with 40 fF,
+       while CLK to Q moves from 296.0 to 1001.2 ps.
+     - ``flop-ngspice-err-q-load``
+     - yes
+   * - 3
+     - The characterisation of ``errdff`` with its CLKD arcs overruns the
+       12-minute share on two cores.
+     - medium
+     - Holds. The sweeps now start from a state preloaded by node sets,
+       which saves each trial the two clock edges and settling phases that
+       loaded the opposite level, later rows of a table are seeded from the
+       row above, and the copy with 40 fF runs its long settling phases in a
+       session of its own. The measured times and the shares are in
+       ``doc/ci.rst``.
+     - ``doc/ci.rst``
+     - yes
+   * - 4
+     - The energy of a D edge depends on which stores are open: with both
+       open it is about three times that with the master alone, and the
+       plan gave D no power table.
+     - medium
+     - Holds in part. The plan's text left D out, and the characteriser
+       wrote one table with the master open. D now has two power tables,
+       with the master open (when "!CLK & CLKD") and with both stores
+       closed (when "CLK & CLKD"). With the shadow latch open every D edge
+       moves ERR, and ERR's power from D (when "!CLKD") holds it.
+     - signoff arcs, energy items of ``errdff``
+     - yes
+   * - 5
+     - Holds of the shadow latch lie within a few ps of zero, where 30% short
+       of the table is within the search's 2 ps bracket.
+     - low
+     - Holds in part. Signoff judges each constraint at one grid point,
+       finds the cell working there and disturbed 30% short of it, and
+       the shadow latch's holds at that point are -78.5 and -96.3 ps at tt.
+       Points that signoff does not judge may read up to 2 ps too much, as
+       the sixth review's case 3 records. No change.
+     - signoff arcs
+     - yes
+   * - 6
+     - A check of the suite that fails makes the bench exit non-zero, so a
+       planted fault reads as "not measured", which signoff counts as a
+       crash and not a catch.
+     - high
+     - Holds, found while the cut-clock fault was planted. The suite prints
+       a failed check by name and counts it in the figure ``suite_misses``,
+       which a row of the project's configuration holds at zero, and exits
+       non-zero only when a simulation, a setting or a file fails.
+     - ``suite-exec-misses``; signoff faults, ``cut_delayed_clock_arrival``
+     - yes
+
+The examination found the 24-copy arrival sweep passing at both corners, the cut delayed clock
+raising ERR one step past the CLKD edge, and OpenSTA reading the ``ff`` and ``latch`` groups
+without a warning and checking D's hold against CLKD at the window plus the hold.

@@ -114,6 +114,10 @@ Cell                        met1 between the rails        Pin access
                             from 0.51 to 2.21, over parts 1.53), Q at (12.65, 1.19)
                             of the width (x 0.98 to
                             11.995)
+``fraytick__errdff_1``      inner nets on 0.51, 0.85,     CLK at (0.69, 1.19), D at (4.83,
+                            1.19, 1.87 and 2.21 over      1.53), Q at (11.73, 1.87), ERR at
+                            parts of x 0.98 to 22.16, and (13.11, 0.51), CLKD at (22.77,
+                            D on 1.53 (4.83 to 20.01)     1.19)
 ``fraytick__strap_2``       none                          no signal pin
 ==========================  ============================  =====================================
 

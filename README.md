@@ -14,16 +14,19 @@ block, and Liberty from the project's own ngspice runs at two corners.
 | `fraytick__ringinv_1` | ring-oscillator inverter stage, Y = !A |
 | `fraytick__tgmux2_1` | transmission-gate 2:1 mux for tap selection, X = S ? A1 : A0 |
 | `fraytick__tgdff_1` | transmission-gate master-slave D flip-flop, rising edge |
+| `fraytick__errdff_1` | error-detecting flip-flop: the TG flop on CLK, a shadow latch on the delayed clock CLKD, and ERR when they differ |
 | `fraytick__strap_2` | well strap, the library's tap |
 
 The slice template is described in `doc/template.rst`, the flip-flop and its setup and hold
-against the data-arrival step in `doc/tgdff.rst`, and the open items of the release are listed
+against the data-arrival step in `doc/tgdff.rst`, the error-detecting flip-flop and its arrival
+tests in `doc/errdff.rst`, and the open items of the release are listed
 in `signoff/pending`.
 
 ## Building
 
     make          # every view into build/
     make test     # the project's tcltest cases, on the built views, extracted netlists and Liberty
+    signoff sim signoff/fraytick.toml suite --corner tt    # the simulation suite at one corner
     make check    # make, the project's tests, and the signoff run
 
 `make update` copies rebuilt LEF, Liberty and Verilog over the committed views. The build needs
@@ -31,6 +34,13 @@ Magic 8.3, ngspice 45, netgen, KLayout, OpenSTA and Yosys on the PATH, tclsh 8.6
 and `PDK_ROOT` naming a folder that holds sky130A. The test run (`tclsh tests/all.tcl`) fails
 when a test file stops early or runs fewer tests than it holds, and prints the misses that
 `signoff/pending` lists as `tests:` rows.
+
+The simulation suite, `tclsh tests/all.tcl -corner NAME`, runs every bench of the project in
+one ngspice session for the corner, on the extracted netlists, and prints each figure as
+`name = number`. It reads the models, netlist and data-arrival step that signoff gives a
+command bench (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_STEP`), so it is run through
+signoff, which judges its figures against the specification. The checks in `tests/suite/`
+that fail are printed by name and counted in the figure `suite_misses`, which must be zero.
 
 ## Sign-off
 
@@ -47,5 +57,5 @@ item of `signoff/pending`.
 | `char/` | the characteriser |
 | `lef/`, `lib/` | committed LEF and Liberty, compared with rebuilt ones by signoff |
 | `scripts/` | layout runner and specify-block generator |
-| `tests/` | tcltest cases (`tests/all.tcl`), with inputs in `tests/cases/` |
-| `doc/` | template, flip-flop, design review and CI times |
+| `tests/` | tcltest cases (`tests/all.tcl`), with inputs in `tests/cases/`, the suite's benches in `tests/suite/` and fault patches in `tests/faults/` |
+| `doc/` | template, flip-flops, design review and CI times |
