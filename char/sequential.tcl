@@ -455,6 +455,46 @@ proc fraytick::char::event_row {run session entry slew vdd leakage {scale_name "
     }
 }
 
+# Each pin's source in every copy, from the events that move it. An event is
+# a list of pins and levels and its time.
+proc fraytick::char::drive_events {session pins events ramp vdd copies} {
+    foreach pin $pins {
+        set changes {}
+        foreach event $events {
+            lassign $event moves time
+            if {[dict exists $moves $pin]} {
+                lappend changes $time [expr {[dict get $moves $pin] * $vdd}]
+            }
+        }
+        set points [edges 0.0 $ramp $changes]
+        for {set k 0} {$k < $copies} {incr k} {
+            drive_fixture $session $pin $k $points
+        }
+    }
+}
+
+# the current that each input's source delivers to its copy, which ngspice
+# gives as negative while the source delivers
+proc fraytick::char::taken_currents {session pins k} {
+    set currents [dict create]
+    foreach pin $pins {
+        set taken {}
+        foreach value [wave $session i([source_name $pin $k])] {
+            lappend taken [expr {-$value}]
+        }
+        dict set currents $pin $taken
+    }
+    return $currents
+}
+
+# a pin's capacitance on an edge is the greatest over the edges of a row
+proc fraytick::char::keep_capacitance {record pin edge measured} {
+    if {![dict exists $record capacitance $pin $edge] || $measured > [dict get $record capacitance $pin $edge]} {
+        dict set record capacitance $pin $edge $measured
+    }
+    return $record
+}
+
 # One transient per clock slew, a load per fixture. The events, a ramp and a
 # phase apart: CLK rises (loads 0), CLK falls, D rises, CLK rises (Q rises),
 # CLK falls, D falls, CLK rises (Q falls), CLK falls, CLK rises (Q holds).
@@ -471,19 +511,8 @@ proc fraytick::char::clock_row_run {session entry slew ramp scale vdd leakage} {
         set time [expr {$time + $ramp + $scale * ($switching ? $clock_phase : $inner_phase)}]
     }
     set stop [expr {$time - $ramp / 2.0}]
-    foreach pin [list $clock $data] {
-        set changes {}
-        foreach event $events {
-            lassign $event name level time
-            if {$name eq $pin} {
-                lappend changes $time [expr {$level * $vdd}]
-            }
-        }
-        set points [edges 0.0 $ramp $changes]
-        for {set k 0} {$k < [llength $loads]} {incr k} {
-            drive_fixture $session $pin $k $points
-        }
-    }
+    set moves [lmap event $events {list [lrange $event 0 1] [lindex $event 2]}]
+    drive_events $session [list $clock $data] $moves $ramp $vdd [llength $loads]
     set times [transient $session $stop]
     set stop [lindex $times end]
 
@@ -498,15 +527,7 @@ proc fraytick::char::clock_row_run {session entry slew ramp scale vdd leakage} {
     for {set k 0} {$k < [llength $loads]} {incr k} {
         set q [wave $session v([node out $output $k])]
         set supply [wave $session i(vpwr_$k)]
-        set currents [dict create]
-        # a source's current is negative while it delivers, so the input takes its negative
-        foreach pin [list $clock $data] {
-            set taken {}
-            foreach value [wave $session i([source_name $pin $k])] {
-                lappend taken [expr {-$value}]
-            }
-            dict set currents $pin $taken
-        }
+        set currents [taken_currents $session [list $clock $data] $k]
         set load [expr {[lindex $loads $k] * 1e-15}]
         set record [dict create]
         set state [dict create $clock 1 $data 0 $output 0]
@@ -538,11 +559,8 @@ proc fraytick::char::clock_row_run {session entry slew ramp scale vdd leakage} {
                 # the last such edge, which follows settled phases
                 dict set record pin $pin $edge energy $energy
             }
-            set measured [charge_capacitance $times [dict get $currents $pin] $start $end $vdd $edge]
-            if {![dict exists $record capacitance $pin $edge]
-                || $measured > [dict get $record capacitance $pin $edge]} {
-                dict set record capacitance $pin $edge $measured
-            }
+            set record [keep_capacitance $record $pin $edge \
+                [charge_capacitance $times [dict get $currents $pin] $start $end $vdd $edge]]
         }
         lappend records $record
     }
@@ -611,19 +629,7 @@ proc fraytick::char::shadow_row_run {farads session entry slew ramp scale vdd le
         set time [expr {$time + $ramp + $scale * ($switching ? $clock_phase : $inner_phase)}]
     }
     set stop [expr {$time - $ramp / 2.0}]
-    foreach pin [list $clock $data $shadow] {
-        set changes {}
-        foreach event $events {
-            lassign $event moves time
-            if {[dict exists $moves $pin]} {
-                lappend changes $time [expr {[dict get $moves $pin] * $vdd}]
-            }
-        }
-        set points [edges 0.0 $ramp $changes]
-        for {set k 0} {$k < [llength $farads]} {incr k} {
-            drive_fixture $session $pin $k $points
-        }
-    }
+    drive_events $session [list $clock $data $shadow] $events $ramp $vdd [llength $farads]
     set times [transient $session $stop]
     set stop [lindex $times end]
 
@@ -634,14 +640,7 @@ proc fraytick::char::shadow_row_run {farads session entry slew ramp scale vdd le
             dict set waves $role [wave $session v([node out [dict get $pins $role] $k])]
         }
         set supply [wave $session i(vpwr_$k)]
-        set currents [dict create]
-        foreach pin [list $clock $data $shadow] {
-            set taken {}
-            foreach value [wave $session i([source_name $pin $k])] {
-                lappend taken [expr {-$value}]
-            }
-            dict set currents $pin $taken
-        }
+        set currents [taken_currents $session [list $clock $data $shadow] $k]
         set load [lindex $farads $k]
         set record [dict create]
         for {set e 1} {$e < [llength $events]} {incr e} {
@@ -701,11 +700,8 @@ proc fraytick::char::shadow_row_run {farads session entry slew ramp scale vdd le
                     dict set record pin $key $edge energy $energy
                 }
             }
-            set measured [charge_capacitance $times [dict get $currents $pin] $start $end $vdd $edge]
-            if {![dict exists $record capacitance $pin $edge]
-                || $measured > [dict get $record capacitance $pin $edge]} {
-                dict set record capacitance $pin $edge $measured
-            }
+            set record [keep_capacitance $record $pin $edge \
+                [charge_capacitance $times [dict get $currents $pin] $start $end $vdd $edge]]
         }
         lappend records $record
     }
@@ -972,20 +968,13 @@ proc fraytick::char::shadow_to_output {groups entry vdd leakage} {
             set capacitance [dict get [lindex $records $probe] capacitance]
         }
     }
-    foreach slew $constraint_slews {
-        if {![dict exists $to90 $slew]} {
-            fail "constraint slew $slew ns is not one of the table's slews" FIGURE
-        }
-    }
+    check_to90 $to90
     set shadow_to90 [dict create]
     dict for {slew times} $late90 {
         set slowest [tcl::mathfunc::max {*}$times]
         dict set shadow_to90 $slew [dict create rise $slowest fall $slowest]
     }
-    set energies [dict create]
-    dict for {key values} $pin_energy {
-        dict set energies {*}$key $values
-    }
+    set energies [pin_energies $pin_energy]
     set clock_tables [dict get $tables clock]
     set follower [dict create]
     foreach direction {rise fall} {
@@ -1048,16 +1037,28 @@ proc fraytick::char::clock_to_output {session entry vdd leakage} {
             set capacitance [dict get [lindex $records $probe] capacitance]
         }
     }
+    check_to90 $to90
+    return [dict create capacitance $capacitance clock_tables $tables pin_energy [pin_energies $pin_energy] \
+        to90 $to90]
+}
+
+# every constraint slew needs its settled time to 90%
+proc fraytick::char::check_to90 {to90} {
+    variable constraint_slews
     foreach slew $constraint_slews {
         if {![dict exists $to90 $slew]} {
             fail "constraint slew $slew ns is not one of the table's slews" FIGURE
         }
     }
+}
+
+# {pin edge} -> values to pin -> edge -> values
+proc fraytick::char::pin_energies {pin_energy} {
     set energies [dict create]
     dict for {key values} $pin_energy {
         dict set energies {*}$key $values
     }
-    return [dict create capacitance $capacitance clock_tables $tables pin_energy $energies to90 $to90]
+    return $energies
 }
 
 proc fraytick::char::constraint_sweeps {sessions roles vdd to90 senses} {

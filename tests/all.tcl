@@ -194,14 +194,16 @@ proc main {root folder pattern {counted 0}} {
 # failed check still leaves the other figures for signoff to read.
 if {$corner ne ""} {
     source [file join $here suite suite.tcl]
+    set benches {}
     foreach bench [lsort [glob -directory [file join $here suite] *.tcl]] {
         if {[file tail $bench] ne "suite.tcl"} {
             source $bench
+            lappend benches fraytick::suite::[file rootname [file tail $bench]]
         }
     }
     if {[catch {
         set settings [fraytick::suite::settings $corner [array get env]]
-        set suite_figures [fraytick::suite::run $settings {fraytick::suite::errdff}]
+        set suite_figures [fraytick::suite::run $settings $benches]
     } message]} {
         puts stderr "suite: $corner: $message"
         exit 1
