@@ -14,8 +14,9 @@ PACKAGE := $(wildcard fraytick/*.tcl)
 CHAR := $(wildcard char/*.tcl)
 JOBS ?= 2
 
-# the flip-flop takes longest to characterise, so make -j starts it first
-CHAR_ORDER := $(filter %dff_1,$(CELLS)) $(filter-out %dff_1,$(CELLS))
+# make -j starts the longest runs first: the flip-flops, then the mux, each at ss first
+CHAR_ORDER := $(filter %dff_1,$(CELLS)) $(filter %mux2_1,$(CELLS)) $(filter-out %dff_1 %mux2_1,$(CELLS))
+CHAR_CORNERS := ss tt
 
 .PHONY: all cells lef extract lib verilog test template signoff check update clean pdk
 
@@ -24,7 +25,7 @@ all: cells lef extract lib verilog
 cells: $(CELLS:%=build/gds/%.gds)
 lef: $(CELLS:%=build/lef/%.lef)
 extract: $(CELLS:%=build/extracted/%.spice)
-lib: $(foreach cell,$(CHAR_ORDER),$(foreach corner,$(CORNERS),build/char/$(corner)/$(cell).lib)) $(LIBRARIES)
+lib: $(foreach cell,$(CHAR_ORDER),$(foreach corner,$(CHAR_CORNERS),build/char/$(corner)/$(cell).lib)) $(LIBRARIES)
 verilog: $(CELLS:%=build/verilog/%.v)
 
 # every step that starts magic, ngspice or signoff needs the kit

@@ -758,7 +758,13 @@ proc fraytick::char::constraint_trial {sessions roles kind edge clock_slew data_
     set wanted [pass_level $roles $level]
     for {set k 0} {$k < [llength $offsets]} {incr k} {
         check_start $times [wave $session v([node out [dict get $roles flop] $k])] [expr {!$level}] $vdd
-        lappend passes [captured $times [wave $session v([node out $output $k])] $wanted $check $vdd]
+        set values [wave $session v([node out $output $k])]
+
+        # the open shadow latch starts at D, so ERR starts high only for a hold
+        if {$output ne [dict get $roles flop]} {
+            check_start $times $values [expr {$kind eq "hold"}] $vdd
+        }
+        lappend passes [captured $times $values $wanted $check $vdd]
     }
     return $passes
 }
@@ -820,7 +826,13 @@ proc fraytick::char::pulse_trial {sessions roles sense level clock_slew to90 vdd
     set wanted [pass_level $roles $level]
     for {set k 0} {$k < [llength $widths]} {incr k} {
         check_start $times [wave $session v([node out [dict get $roles flop] $k])] [expr {!$level}] $vdd
-        lappend passes [captured $times [wave $session v([node out $output $k])] $wanted [lindex $checks $k] $vdd]
+        set values [wave $session v([node out $output $k])]
+
+        # the closed shadow latch starts at the flop's level, so ERR starts low
+        if {$output ne [dict get $roles flop]} {
+            check_start $times $values 0 $vdd
+        }
+        lappend passes [captured $times $values $wanted [lindex $checks $k] $vdd]
     }
     return $passes
 }

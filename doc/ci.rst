@@ -13,37 +13,49 @@ Step times
 ----------
 
 Each landing records its measured step times here. The figures below come from ``bash .ci/run``
-with an empty HOME on a clean clone of commit 0738896, run once on 8 cores and once under
-``taskset -c 0,1`` on 2 of them with TERM, LANG, LC_ALL and COLUMNS unset.
+with an empty HOME on a clean clone of commit 999bcb1, run under ``taskset -c 6,7`` on 2 cores
+of an 8-core machine with TERM, LANG, LC_ALL and COLUMNS unset, while other ngspice jobs ran on
+the remaining cores.
 
-====================================  ===========  =========  ============
-Step                                  Budget (2)   8 cores    2 cores
-====================================  ===========  =========  ============
-Layout, LEF and extraction            4 min        8 s        10 s
-Characterisation, two corners         12 min       333 s      488 s
-``make test`` and the template proof  2 min        79 s       80 s
-Routed block                          5 min        not built  not built
-Signoff run                           30 min       17 s       32 s
-Whole run                             60 min       438 s      610 s
-====================================  ===========  =========  ============
+====================================  ===========  ============
+Step                                  Budget (2)   2 cores
+====================================  ===========  ============
+Layout, LEF and extraction            4 min        13 s
+Characterisation, two corners         22 min       1250 s
+``make test`` and the template proof  2 min        97 s
+Routed block                          5 min        not built
+Signoff run                           20 min       159 s
+Whole run                             60 min       1519 s
+====================================  ===========  ============
 
-The flip-flop takes most of the characterisation, so ``make`` starts both of its corners first.
+The shares were 12 minutes for characterisation and 30 for the signoff run until the
+error-detecting flip-flop was characterised with its CLKD arcs, which took the step to
+1250 s on two cores (seventh review, case 3, and eighth review, case 5). The signoff run,
+with the suite at both corners and the three planted faults, takes 159 s, so 10 minutes of
+its share moved to characterisation. The C2MOS flop's sweeps will not fit in what is left,
+so the plan must cut the sweeps (fewer searches, or a coarser grid for the latch) before
+that cell is characterised.
+
 Each characterisation run below is one process, timed by ``char/char.tcl`` in the 2-core run.
 About 8 s of each is ngspice reading the kit's models, as the strap's runs, which hold no
-transient, show. The flip-flop reads them three times a corner (leakage, clock to output,
-sweeps).
+transient, show. The flip-flops read them in their leakage session, in their delay sessions
+(one for ``tgdff``, two for ``errdff``) and in their two sweep sessions.
 
 ========================  ===========  ============  ===========  ============
 Cell                      tt           Transients    ss           Transients
 ========================  ===========  ============  ===========  ============
-``fraytick__tgdff_1``     216.6 s      232           318.8 s      240
-``fraytick__tgmux2_1``    93.7 s       30            169.5 s      31
-``fraytick__ringinv_1``   19.3 s       5             28.1 s       6
-``fraytick__strap_2``     8.5 s        0             7.6 s        0
+``fraytick__errdff_1``    654.2 s      384           916.3 s      390
+``fraytick__tgdff_1``     197.0 s      210           238.0 s      216
+``fraytick__tgmux2_1``    109.4 s      30            165.6 s      31
+``fraytick__ringinv_1``   16.9 s       5             25.1 s       6
+``fraytick__strap_2``     8.2 s        0             8.2 s        0
 ========================  ===========  ============  ===========  ============
 
-The flip-flop's sweeps run with a 5 ps step limit. The CLKD constraints of ``errdff`` are not
-characterised yet, so the time a corner that includes them is still an open item. ``make test``
-ran 322 cases, of which the Magic runs of ``tests/build.test`` and ``tests/template.test`` and
-the ngspice runs of ``tests/char.test``, ``tests/flop.test`` and ``tests/spice.test`` take most
-of the time. The signoff run holds no bench and no fault yet.
+The sweeps run with a 5 ps step limit, from a state preloaded by node sets. ``errdff`` runs
+both of its stores' constraints, 374 of its 384 transients at tt, and its delay rows with the
+40 fF copy in a session of its own. Since commit 999bcb1 ``make`` starts each cell at ss
+first and the mux before the small cells, so that the two cores finish closer together.
+``make test`` ran 393 cases, of which the Magic runs of ``tests/build.test`` and
+``tests/template.test`` and the ngspice runs of ``tests/char.test``, ``tests/flop.test``,
+``tests/spice.test`` and ``tests/suite.test`` take most of the time. The signoff run holds the
+suite at both corners and the three planted faults.

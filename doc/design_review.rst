@@ -232,7 +232,7 @@ in 5b1d534. Two cases hold, one holds in part, and one is wrong.
        grid is kept because bisection alone is enough.
      - Cost decks of this review. The characteriser's step limit and its
        measured time a corner, CLKD arcs included, in the CI record
-     - run yes; step limit and the time a corner without the CLKD arcs
+     - run yes; step limit and the time a corner with the CLKD arcs
        (``doc/ci.rst``), seeded sweeps of three copies in place of
        bisection (sixth review)
    * - 3
@@ -1138,8 +1138,8 @@ runs only.
        doubled phases for the rows after it, so one row repeats at ss. The
        measured times are in ``doc/ci.rst``, and the share for ``errdff``
        and ``c2mosdff`` stays an open item.
-     - ``doc/ci.rst``; ``release:cell:fraytick__tgdff_1:constraint_budget``
-     - in part
+     - ``doc/ci.rst``, with the time of ``errdff`` (eighth review, case 5)
+     - yes
    * - 7
      - Ramp and slew are not defined, and a ramp equal to the slew figure
        moves CLK to Q by more than the 5% of the re-simulation.
@@ -1263,3 +1263,94 @@ project's own runs only.
 The examination found the 24-copy arrival sweep passing at both corners, the cut delayed clock
 raising ERR one step past the CLKD edge, and OpenSTA reading the ``ff`` and ``latch`` groups
 without a warning and checking D's hold against CLKD at the window plus the hold.
+
+Eighth review
+-------------
+
+Building ``errdff`` changed its characterisation and the suite again, and the changed plan
+was examined with only the requirements beside it: the sweeps that start from a state
+preloaded by node sets in two sessions a corner, the seeds from the row above, the row of 30
+events that takes every arc of ERR in both states of the other store with the 40 fF copy in a
+session of its own, the comparator gated by s2 and s3, D's two power tables, and the suite's
+own checks counted in ``suite_misses``. The examination simulated schematic decks at both
+corners. Its scratch files are not kept, so the table gives figures from the project's own
+runs only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 32 17 8
+
+   * - 
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Exists
+   * - 1
+     - ERR rises for data that arrives before the CLK edge, because the shadow
+       latch is open and passes D at once while Q changes only after the
+       edge. The pulse lasts until Q has followed, about a CLK to ERR delay
+       after the edge, and at ss it can outlast a short window.
+     - high
+     - Holds in part. ERR is specified as meaningful while CLKD is high, and
+       the arrival rows read it there, 6 steps after the CLKD edge. Its
+       value is settled only once the CLK to ERR delay from the CLK edge and
+       the D to ERR delay from the last D before the CLKD edge have passed
+       (1.08 and 0.76 ns at ss), which a structure's window and read time
+       must allow and the datasheet must state. Gating ERR with CLKD would
+       hide the pulse but not the late settling, so the cell is unchanged.
+     - ``errdff_err_before_edge``; ``doc/errdff.rst``, detection window
+     - yes
+   * - 2
+     - The start check reads only Q, and the shadow latch's low-pulse trial
+       relies on node sets for the latch, which a misspelled node name would
+       leave out in silence.
+     - medium
+     - Holds in part. A node set on a missing node already stops the session,
+       because ngspice's warning matches no row of the session's table. The
+       trials now also check ERR at time 0: low for a setup and a pulse, high
+       for a hold, each within a tenth of vdd.
+     - ``flop-start-limits``; the characteriser's own runs
+     - yes
+   * - 3
+     - The energy of a CLK edge depends on the shadow latch's state, and ERR's
+       load energy could be counted in Q's table.
+     - medium
+     - Does not hold. The event's energy is taken less the CV2 of every load
+       that it charges, Q's and ERR's, and Q's table takes the state whose
+       delay is slower. Signoff's arcs check finds Q's rise plus fall energy
+       at tt 108.1 fJ against 103.5 fJ in ngspice.
+     - signoff arcs, energy items of ``errdff``
+     - yes
+   * - 4
+     - Arrival points one step from the raw clock edges cannot lie just past
+       the limit for both D polarities when the step is small.
+     - medium
+     - Does not hold for the specification's steps of 80 and 160 ps. Every
+       setup and hold of both stores is below 0.75 step at both corners
+       (``doc/errdff.rst``), so one step past each edge lies past the limit
+       of either polarity, and the sweep adds points at two and three steps.
+     - the arrival rows; ``suite-errdff-*``
+     - yes
+   * - 5
+     - Characterisation overruns its 12-minute share on two cores.
+     - medium
+     - Holds. Measured at 1250 s on two cores. The CI budget moves 10 minutes
+       from the signoff run's share, which used 159 s, to characterisation,
+       and the cut of the sweeps is due before the C2MOS flop. A row that
+       misses doubles its phases at most three times, then fails.
+     - ``doc/ci.rst``
+     - yes
+   * - 6
+     - A test file of the suite that fails while loading would lower
+       ``suite_misses`` instead of failing the bench.
+     - low
+     - Does not hold. The runner fails a file that stops with an error or
+       runs fewer tests than it holds, in counted mode as well, and the
+       suite then exits non-zero.
+     - ``runner-error-halfway``, ``runner-empty-loop``
+     - yes
+
+The examination found the node sets holding every closed latch at both corners, the setup
+searches monotonic near their limits, and the cut delayed clock caught by ERR's value with and
+without the shunt.

@@ -81,6 +81,13 @@ while CLKD is high, and it falls again when the next CLK edge loads the main flo
 falls and the shadow latch follows D again. The window is the delay from CLK to CLKD, which
 the structure around the cell sets.
 
+ERR is settled only once the CLK to ERR delay has passed since the CLK edge and the D to ERR
+delay since the last change of D before the CLKD edge (at 2 fF, 0.62 and 0.40 ns at tt, 1.08
+and 0.76 ns at ss, from the table below). Before that it may show the old comparison, and data
+that arrives before the CLK edge raises it briefly, because the open shadow latch passes D at
+once while Q changes only after the edge. The arrival tests read ERR 6 steps after the CLKD
+edge and 12 steps after the CLK edge, which is later than both.
+
 Data launched by the same CLK edge through a short path also reaches the shadow latch before
 it closes. It raises ERR although no path was late. Every path into D therefore needs a least
 delay from the CLK edge of the window plus the shadow latch's hold against rising CLKD. The
