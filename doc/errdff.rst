@@ -242,8 +242,10 @@ checks the specify block of a hand-written Liberty with the latch, and ``tests/c
 that both built libraries carry D's setup and hold against rising CLKD.
 ``tests/suite.test`` holds the suite's levels just past each tenth of vdd, the worse of two
 fixtures in both orders, missing or garbled settings, a netlist without CLKD, a missing
-netlist and a garbled ngspice line that fail the bench, failed checks counted in
-``suite_misses``, and the suite's reading one step after CLK beside a deck of its own at tt.
+netlist and a garbled ngspice line that fail the bench, and failed checks counted in
+``suite_misses``. In the suite itself, at both corners, ``tests/suite/errdff.test`` sets the
+reading one step after CLK with D falling beside a deck of its own, whose times are written out
+apart from the bench's schedule.
 Signoff's arcs check simulates every setup, hold and pulse width of the cell again at one grid
 point and finds it working there and disturbed 30% short of it, and its spec check judges the
 five arrival rows at both corners.

@@ -202,8 +202,8 @@ if {$corner ne ""} {
         }
     }
     if {[catch {
-        set settings [fraytick::suite::settings $corner [array get env]]
-        set suite_figures [fraytick::suite::run $settings $benches]
+        set suite_settings [fraytick::suite::settings $corner [array get env]]
+        set suite_figures [fraytick::suite::run $suite_settings $benches]
     } message]} {
         puts stderr "suite: $corner: $message"
         exit 1

@@ -192,66 +192,4 @@ test suite-exec-no-corner {a corner flag without a name is a usage error} -body 
     list $status [string match "*usage:*-corner NAME*" $output]
 } -result {1 1}
 
-# The suite's readings beside a deck of its own: one copy of the extracted flop at tt,
-# D falling one step after the CLK edge, driven and read with times written out here.
-proc kit_header {} {
-    global env scratch
-    set path [file join $scratch kit.spice]
-    set channel [open $path w]
-    puts $channel ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt"
-    puts $channel ".temp 25\n.option rshunt=1e18\n.param vdd=1.8\n.param step=8e-11"
-    close $channel
-    return $path
-}
-
-proc second_deck {} {
-    global root scratch env
-    set folder [file join $scratch second]
-    file mkdir $folder
-    set ramp [expr {0.01e-9 / 0.6}]
-    # first CLK rise at 0.2 ns, period 28 steps of 80 ps, high for 14; CLKD 6 steps later
-    set clk [list 0 0]
-    foreach {at level} {0.2e-9 1 1.32e-9 0 2.44e-9 1} {
-        lappend clk [expr {$at - $ramp / 2}] [expr {$level ? 0 : 1.8}] [expr {$at + $ramp / 2}] [expr {$level * 1.8}]
-    }
-    set clkd [list 0 0]
-    foreach {at level} {0.68e-9 1 1.8e-9 0 2.92e-9 1} {
-        lappend clkd [expr {$at - $ramp / 2}] [expr {$level ? 0 : 1.8}] [expr {$at + $ramp / 2}] [expr {$level * 1.8}]
-    }
-    set late [expr {2.44e-9 + 80e-12}]
-    set lines [list "* one arrival of the error-detecting flop, D falling a step after CLK" \
-        ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
-        ".include \"[file join $root build extracted fraytick__errdff_1.spice]\"" \
-        ".temp 25" ".option rshunt=1e18" "vpwr vpwr 0 1.8" \
-        "vclk clk 0 pwl([join $clk])" "vclkd clkd 0 pwl([join $clkd])" \
-        "vd d 0 pwl(0 1.8 [expr {$late - $ramp / 2}] 1.8 [expr {$late + $ramp / 2}] 0)" \
-        "x1 d clk clkd q err vpwr 0 vpwr 0 fraytick__errdff_1" "cq q 0 2f" "ce err 0 2f" \
-        ".control" "tran 5p 3.45n" "meas tran err find v(err) at=3.4n" "meas tran q find v(q) at=3.4n" \
-        ".endc" ".end"]
-    set channel [open [file join $folder arrival.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set output [exec env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder HOME=$folder \
-        ngspice -b arrival.sp 2>@1]
-    foreach name {err q} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value($name)]} {
-            error "the deck printed no $name: $output"
-        }
-    }
-    return [list [expr {$value(err) / 1.8}] [expr {1.0 - $value(q) / 1.8}]]
-}
-
-test suite-second-deck {at tt, the suite's reading one step after CLK with D falling equals a deck of its own} -body {
-    set settings [fraytick::suite::settings tt [environment SIGNOFF_HEADER [kit_header] \
-        SIGNOFF_NETLIST [file join $root build extracted fraytick__errdff_1.spice]]]
-    set figures [fraytick::suite::run $settings {fraytick::suite::errdff}]
-    lassign [second_deck] err q
-    list [expr {abs([dict get $figures errdff_sweep_clk_p1_fall_err] - $err) < 0.01}] \
-        [expr {abs([dict get $figures errdff_sweep_clk_p1_fall_q] - $q) < 0.01}] \
-        [expr {$err > 0.9}] [expr {$q < 0.1}]
-} -result {1 1 1 1}
-
 cleanupTests
