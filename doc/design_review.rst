@@ -1335,10 +1335,11 @@ runs only.
    * - 5
      - Characterisation overruns its 12-minute share on two cores.
      - medium
-     - Holds. Measured at 1250 s on two cores. The CI budget moves 10 minutes
-       from the signoff run's share, which used 159 s, to characterisation,
-       and the cut of the sweeps is due before the C2MOS flop. A row that
-       misses doubles its phases at most three times, then fails.
+     - Holds. Measured at 1250 s on two cores, and 1075 s once the longest
+       runs start first. The CI budget moves 10 minutes from the signoff
+       run's share, which used under 3 minutes, to characterisation, and the
+       cut of the sweeps is due before the C2MOS flop. A row that misses
+       doubles its phases at most three times, then fails.
      - ``doc/ci.rst``
      - yes
    * - 6

@@ -145,6 +145,12 @@ test suite-times-edges {the second CLKD rise comes a window after the second CLK
         [format %.3g [expr {[dict get $times read] - [lindex [dict get $times clkd] 4]}]]
 } -result {6e-10 6e-10}
 
+test suite-pwl-edges {edges a ramp apart pass, and edges whose ramps touch are an error} -body {
+    set ramp [fraytick::suite::errdff::ramp]
+    list [fraytick::suite::errdff::pwl 0 [list 1e-9 1 [expr {1e-9 + $ramp * 1.001}] 0] 1.8] \
+        [outcome {fraytick::suite::errdff::pwl 0 [list 1e-9 1 [expr {1e-9 + $ramp}] 0] 1.8}]
+} -result {{pwl(0 0 9.91666667e-10 0 1.00833333e-09 1.8 1.00835e-09 1.8 1.02501667e-09 0)} {error {edges at 1.008e-09 and 1.017e-09 s overlap}}}
+
 # the run's settings
 test suite-settings-missing {every variable that signoff sets is needed} -body {
     set found {}
