@@ -917,14 +917,9 @@ proc fraytick::char::shadow_to_output {groups entry vdd leakage} {
     variable loads
     variable probe
     variable probe_row
-    variable constraint_slews
-    variable constraint_load
     lassign [flop_pins $entry] clock data output
     lassign [shadow_pins $entry] shadow compare
-    set constraint_fixture [lsearch -real -exact $loads [expr {$constraint_load * 1e15}]]
-    if {$constraint_fixture < 0} {
-        fail "the constraint load [expr {$constraint_load * 1e15}] fF is not one of the table's loads" FIGURE
-    }
+    set constraint_fixture [constraint_fixture]
     set arcs {CLK Q clock CLK ERR follower CLKD ERR opening D ERR through}
     set tables [dict create]
     foreach {pin role name} $arcs {
@@ -1005,13 +1000,8 @@ proc fraytick::char::clock_to_output {session entry vdd leakage} {
     variable loads
     variable probe
     variable probe_row
-    variable constraint_slews
-    variable constraint_load
     lassign [flop_pins $entry] clock data output
-    set constraint_fixture [lsearch -real -exact $loads [expr {$constraint_load * 1e15}]]
-    if {$constraint_fixture < 0} {
-        fail "the constraint load [expr {$constraint_load * 1e15}] fF is not one of the table's loads" FIGURE
-    }
+    set constraint_fixture [constraint_fixture]
 
     # clock to output, and the settled time to 90% that the pass condition scales
     set tables [dict create]
@@ -1052,6 +1042,17 @@ proc fraytick::char::clock_to_output {session entry vdd leakage} {
     check_to90 $to90
     return [dict create capacitance $capacitance clock_tables $tables pin_energy [pin_energies $pin_energy] \
         to90 $to90]
+}
+
+# the copy of the delay rows whose load is the constraint load
+proc fraytick::char::constraint_fixture {} {
+    variable loads
+    variable constraint_load
+    set found [lsearch -real -exact $loads [expr {$constraint_load * 1e15}]]
+    if {$found < 0} {
+        fail "the constraint load [expr {$constraint_load * 1e15}] fF is not one of the table's loads" FIGURE
+    }
+    return $found
 }
 
 # every constraint slew needs its settled time to 90%

@@ -1198,9 +1198,10 @@ project's own runs only.
      - high
      - Holds. Every arc of ERR is now taken with the other store at 0 and
        at 1 in one row of 30 events, and the table gives the slower state
-       with its slew and energy. Before the fix the arcs check failed nine
-       items, among them CLKD to ERR falling at tt (411.2 ps in the table,
-       609.1 ps in ngspice at 40 ps and 6 fF).
+       with its slew and energy. In ``signoff run signoff/fraytick.toml`` at
+       commit 7e562e4, the arcs item CLKD to ERR falling at tt (40 ps, 6 fF)
+       finds 411.2 to 609.1 ps over the side states, where the table gives
+       609.1 ps; a table of the faster state failed that item.
      - signoff arcs of ``errdff`` at both corners; ``flop-shadow-events-cover``
      - yes
    * - 2
@@ -1209,8 +1210,8 @@ project's own runs only.
      - high
      - Holds for the plan as first written. The comparator is gated by the
        slave's inner nodes s2 and s3 instead. At tt with 2 fF on ERR, CLK to
-       ERR at 90% is 549.2 ps with 0.5 fF on Q and 546.8 ps with 40 fF,
-       while CLK to Q moves from 296.0 to 1001.2 ps.
+       ERR at 90% moves by less than 1% when the load on Q goes from 0.5 to
+       40 fF, while CLK to Q more than doubles.
      - ``flop-ngspice-err-q-load``
      - yes
    * - 3
@@ -1242,8 +1243,9 @@ project's own runs only.
        of the table is within the search's 2 ps bracket.
      - low
      - Holds in part. Signoff judges each constraint at one grid point,
-       finds the cell working there and disturbed 30% short of it, and
-       the shadow latch's holds at that point are -78.5 and -96.3 ps at tt.
+       finds the cell working there and disturbed 30% short of it. At that
+       point the Liberty of commit cd48274 gives the shadow latch's holds at
+       tt as -78.5 and -96.3 ps.
        Points that signoff does not judge may read up to 2 ps too much, as
        the sixth review's case 3 records. No change.
      - signoff arcs
@@ -1318,8 +1320,9 @@ runs only.
      - medium
      - Does not hold. The event's energy is taken less the CV2 of every load
        that it charges, Q's and ERR's, and Q's table takes the state whose
-       delay is slower. Signoff's arcs check finds Q's rise plus fall energy
-       at tt 108.1 fJ against 103.5 fJ in ngspice.
+       delay is slower. In ``signoff run signoff/fraytick.toml`` at commit
+       7e562e4, the arcs item of Q's energy at tt gives 108.1 fJ in the table
+       against 103.5 fJ in ngspice.
      - signoff arcs, energy items of ``errdff``
      - yes
    * - 4

@@ -219,9 +219,9 @@ beside it, in the same three sessions a corner, and adds what the latch and ERR 
   CLKD step through 30 events. They take Q from CLK, and ERR from CLK, from CLKD falling
   (the latch opening) and from D through the open latch. Each ERR arc is taken with the other
   store at 0 and at 1, and the table gives the slower. The two states differ because one
-  comparator gate of each pair turns on only when s3 has followed s2. Signoff's arcs check
-  found CLK to ERR falling at 540.8 to 640.4 ps over the side states at tt (10 ps slew, 6 fF),
-  where the table gives 628.3 ps.
+  comparator gate of each pair turns on only when s3 has followed s2. In ``signoff run
+  signoff/fraytick.toml`` at commit 7e562e4, the arcs item of CLK to ERR falling at tt (10 ps
+  slew, 6 fF) finds 540.8 to 640.4 ps over the side states, where the table gives 628.3 ps.
   The copies with 0.5, 2, 6 and 15 fF run in one session, and the copy with 40 fF in a
   session of its own with phases twice as long, because Q and ERR under 40 fF need them to
   settle to 0.1% of vdd.

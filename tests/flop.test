@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path $root
 source [file join $root char library.tcl]
+source [file join $here deck.tcl]
 
 # a sampled ramp of Q from one level to the other
 proc flop_wave {from to start end} {
@@ -395,8 +396,6 @@ proc flop_constraint {corner kind edge} {
 proc flop_setup_run {name early late} {
     global root env
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fraytick-flop-[pid]-$name]
-    file delete -force $folder
-    file mkdir $folder
     set ramp [expr {0.01e-9 / 0.6}]
     set edge 4e-9
     set lines [list "* setup of fraytick__tgdff_1 at tt, three copies" \
@@ -417,21 +416,9 @@ proc flop_setup_run {name early late} {
         "meas tran early find v(q1) at=\$&check" \
         "meas tran late find v(q2) at=\$&check" \
         ".endc" ".end"
-    set channel [open [file join $folder setup.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set output [exec env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder HOME=$folder \
-        ngspice -b setup.sp 2>@1]
+    set found [deck_measures $folder setup $lines {early late}]
     file delete -force $folder
-    foreach name {early late} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value($name)]} {
-            error "the deck printed no $name: $output"
-        }
-    }
-    return [list $value(early) $value(late)]
+    return $found
 }
 
 test flop-ngspice-setup-fall {at tt, D falling by the Liberty's setup meets the pass condition, and 6 ps later misses it} -body {
@@ -446,8 +433,6 @@ test flop-ngspice-setup-fall {at tt, D falling by the Liberty's setup meets the 
 proc errflop_load_run {} {
     global root env
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fraytick-flop-[pid]-qload]
-    file delete -force $folder
-    file mkdir $folder
     set ramp [expr {0.04e-9 / 0.6}]
     set edge 3e-9
     set lines [list "* CLK to ERR of fraytick__errdff_1 at tt against the load on Q" \
@@ -468,22 +453,8 @@ proc errflop_load_run {} {
             "meas tran e$k trig v(clk) val=0.9 rise=2 targ v(e$k) val=0.9 rise=1 td=2.5n"
     }
     lappend lines ".endc" ".end"
-    set channel [open [file join $folder load.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set output [exec env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder HOME=$folder \
-        ngspice -b load.sp 2>@1]
+    set found [deck_measures $folder load $lines {q0 e0 q1 e1}]
     file delete -force $folder
-    set found {}
-    foreach name {q0 e0 q1 e1} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} {
-            error "the deck printed no $name: $output"
-        }
-        lappend found $value
-    }
     return $found
 }
 

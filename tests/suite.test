@@ -171,6 +171,10 @@ test suite-settings-corner {a corner other than the one signoff runs is an error
     outcome {fraytick::suite::settings ss [environment]}
 } -result {error {the suite was named corner ss, but signoff runs tt}}
 
+test suite-run-no-bench {a run with no bench is an error, before any session} -body {
+    outcome {fraytick::suite::run [fraytick::suite::settings tt [environment]] {}}
+} -result {error {no bench to run}}
+
 test suite-netlist-ports {a netlist whose flop lacks a port is an error} -body {
     outcome {fraytick::suite::check_netlist [file join $cases wrong_ports.spice]}
 } -match glob -result {error *holds no .subckt fraytick__errdff_1 with the ports D CLK CLKD Q ERR VPWR VGND VPB VNB*}

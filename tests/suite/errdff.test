@@ -1,5 +1,6 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] deck.tcl]
 
 # every point of the arrival sweep, beside the rows that signoff judges
 foreach {name edge offset polarity} [fraytick::suite::errdff::fixtures] {
@@ -18,7 +19,6 @@ proc second_deck {settings} {
     set step [dict get $settings step]
     set vdd [dict get $settings vdd]
     set folder [file join [file dirname [dict get $settings dir]] second]
-    file mkdir $folder
     set ramp [expr {0.01e-9 / 0.6}]
     set first 0.2e-9
     set second [expr {$first + 28 * $step}]
@@ -39,20 +39,8 @@ proc second_deck {settings} {
         "x1 d clk clkd q err vpwr 0 vpwr 0 fraytick__errdff_1" "cq q 0 2f" "ce err 0 2f" \
         ".control" "tran 5p [expr {$read + 1e-11}]" "meas tran err find v(err) at=$read" \
         "meas tran q find v(q) at=$read" ".endc" ".end"]
-    set channel [open [file join $folder arrival.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set output [exec env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder HOME=$folder \
-        ngspice -b arrival.sp 2>@1]
-    foreach name {err q} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value($name)]} {
-            error "the deck printed no $name: $output"
-        }
-    }
-    return [list [expr {$value(err) / $vdd}] [expr {1.0 - $value(q) / $vdd}]]
+    lassign [deck_measures $folder arrival $lines {err q}] err q
+    return [list [expr {$err / $vdd}] [expr {1.0 - $q / $vdd}]]
 }
 
 test suite-errdff-second-deck {the suite's reading one step after CLK with D falling equals a deck of its own} -body {

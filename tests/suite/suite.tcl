@@ -118,6 +118,9 @@ proc fraytick::suite::format_figure {name value} {
 # one session, one transient that every bench shares
 proc fraytick::suite::run {settings benches} {
     variable step_limit
+    if {![llength $benches]} {
+        fail "no bench to run"
+    }
     check_netlist [dict get $settings netlist]
     set lines [list ".include \"[file normalize [dict get $settings netlist]]\""]
     set stop 0.0
