@@ -636,4 +636,93 @@ test flop-ngspice-err-q-load {at tt, ERR's delay from CLK stays within 1% when Q
     list [expr {$q_heavy > 2.0 * $q_light}] [expr {abs($err_heavy - $err_light) < 0.01 * $err_light}]
 } -result {1 1}
 
+# D's rise and fall capacitance of a cell in a built library, F
+proc flop_pin_capacitance {corner cell pin} {
+    global root
+    source [file join $root scripts liberty.tcl]
+    set path [file join $root build lib [dict get [fraytick::char::corner $corner] library].lib]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach {name body} [concat {*}[liberty::groups $text cell]] {
+        if {$name ne $cell} {
+            continue
+        }
+        foreach {found pin_body} [concat {*}[liberty::groups $body pin]] {
+            if {$found ne $pin} {
+                continue
+            }
+            set values {}
+            foreach edge {rise fall} {
+                set value [liberty::attribute $pin_body ${edge}_capacitance]
+                if {![string is double -strict $value]} {
+                    error "no ${edge}_capacitance of $pin of $cell in $path"
+                }
+                lappend values [expr {$value * 1e-12}]
+            }
+            return $values
+        }
+    }
+    error "no pin $pin of $cell in $path"
+}
+
+# Four copies of the extracted error-detecting flop, one per level pair of CLK and CLKD
+# held from the start (master open, shadow latch open, both closed, both open), with
+# 2 fF on Q and on ERR. D rises at 1, 5 and falls at 3 ns with 0.04 ns edges (20 to
+# 80%). Returns each copy's charge into D over vdd on the rise at 5 ns and on the fall,
+# integrated over 1.5 ns from the start of the ramp, F. The first rise is not measured,
+# because it leaves the operating point and draws about 0.5 fF less than a later one at tt.
+proc errflop_d_charge_run {corner} {
+    global root env
+    set settings [fraytick::char::corner $corner]
+    set vdd [dict get $settings vdd]
+    set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fraytick-flop-[pid]-dcharge-$corner]
+    set ramp [expr {0.04e-9 / 0.6}]
+    set lines [list "* charge into D of fraytick__errdff_1 at $corner in the four clock states" \
+        [deck_library [dict get $settings process]] \
+        ".include \"[file join $root build extracted fraytick__errdff_1.spice]\"" \
+        ".temp [dict get $settings temp]" ".option rshunt=1e18" \
+        "vpwr vpwr 0 $vdd"]
+    set states {{0 1} {1 0} {1 1} {0 0}}
+    foreach state $states k {0 1 2 3} {
+        lassign $state clk clkd
+        lappend lines "vclk$k clk$k 0 [expr {$clk * $vdd}]" "vclkd$k clkd$k 0 [expr {$clkd * $vdd}]" \
+            [format "vd%d d%d 0 pwl(0 0 %.9g 0 %.9g %g %.9g %g %.9g 0 %.9g 0 %.9g %g)" $k $k \
+                [expr {1e-9 - $ramp / 2}] [expr {1e-9 + $ramp / 2}] $vdd [expr {3e-9 - $ramp / 2}] $vdd \
+                [expr {3e-9 + $ramp / 2}] [expr {5e-9 - $ramp / 2}] [expr {5e-9 + $ramp / 2}] $vdd] \
+            "x$k d$k clk$k clkd$k q$k e$k vpwr 0 vpwr 0 fraytick__errdff_1" "cq$k q$k 0 2f" "ce$k e$k 0 2f"
+    }
+    lappend lines ".control" "tran 1p 7n"
+    set measures {}
+    foreach k {0 1 2 3} {
+        foreach edge {rise fall} at {5e-9 3e-9} {
+            set start [expr {$at - $ramp / 2}]
+            lappend lines [format "meas tran %s%d integ i(vd%d) from=%.9g to=%.9g" $edge $k $k $start [expr {$start + 1.5e-9}]]
+            lappend measures $edge$k
+        }
+    }
+    lappend lines ".endc" ".end"
+    set found [deck_measures $folder dcharge $lines $measures]
+    file delete -force $folder
+
+    # the source delivers a rise's charge as negative current
+    set charges {}
+    foreach {rise fall} $found {
+        lappend charges [list [expr {-$rise / $vdd}] [expr {$fall / $vdd}]]
+    }
+    return $charges
+}
+
+test flop-ngspice-d-both-open {at tt, D's charge with CLK and CLKD both low is within 5% of the Liberty's D capacitance} -body {
+    set open [lindex [errflop_d_charge_run tt] 3]
+    set listed [flop_pin_capacitance tt fraytick__errdff_1 D]
+    set far {}
+    foreach edge {rise fall} measured $open wanted $listed {
+        if {abs($measured - $wanted) > 0.05 * $measured} {
+            lappend far [format "%s %.3f fF against %.3f fF" $edge [expr {$measured * 1e15}] [expr {$wanted * 1e15}]]
+        }
+    }
+    set far
+} -result {}
+
 cleanupTests
