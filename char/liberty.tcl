@@ -416,17 +416,29 @@ proc fraytick::char::leakage_lines {leakage} {
     return $lines
 }
 
+# An input whose charge was taken in several states also gives the least of
+# them as the low end of a range, which STA uses in hold analysis.
 proc fraytick::char::input_pin_lines {results pin limit} {
     set rise [expr {[dict get $results capacitance $pin rise] * 1e12}]
     set fall [expr {[dict get $results capacitance $pin fall] * 1e12}]
-    return [list "        pin (\"$pin\") \{" \
+    set lines [list "        pin (\"$pin\") \{" \
         "            direction : \"input\";" \
         "            capacitance : [number [expr {0.5 * ($rise + $fall)}]];" \
         "            rise_capacitance : [number $rise];" \
-        "            fall_capacitance : [number $fall];" \
-        "            max_transition : [number $limit];" \
+        "            fall_capacitance : [number $fall];"]
+    if {[dict exists $results least_capacitance $pin]} {
+        foreach edge {rise fall} greatest [list $rise $fall] {
+            set least [expr {[dict get $results least_capacitance $pin $edge] * 1e12}]
+            if {$least <= 0 || $least > $greatest} {
+                fail "the least $edge capacitance of $pin, [number $least] pF, is not between 0 and its capacitance [number $greatest] pF" FIGURE
+            }
+            lappend lines "            ${edge}_capacitance_range ([number $least], [number $greatest]);"
+        }
+    }
+    lappend lines "            max_transition : [number $limit];" \
         "            related_power_pin : \"VPWR\";" \
-        "            related_ground_pin : \"VGND\";"]
+        "            related_ground_pin : \"VGND\";"
+    return $lines
 }
 
 # an input pin's energy, or with a condition the energy that key names

@@ -294,12 +294,14 @@ proc fraytick::char::lef_width {path cell} {
 # cell files
 
 # Each line after the title is one statement: {LINE open KIND ARGUMENTS}, {LINE close},
-# {LINE attribute NAME VALUE} or {LINE table NAME}. A table's rows may run on over lines
-# that end in a backslash.
+# {LINE attribute NAME VALUE} or {LINE table NAME}, the last also for a complex attribute
+# of plain numbers (a capacitance range). A table's rows may run on over lines that end
+# in a backslash.
 proc fraytick::char::statements {path text} {
     set name {[A-Za-z_][A-Za-z0-9_]*}
     set quoted {"[^"]*"}
     set arguments "\\(\\s*((?:$quoted\\s*,\\s*)*$quoted)?\\s*\\)"
+    set real {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set found {}
     set number 1
     set rows 0
@@ -324,7 +326,8 @@ proc fraytick::char::statements {path text} {
             lappend found [list $number close]
         } elseif {[regexp "^($name)\\s*:\\s*(?:\"(\[^\"\]*)\"|(\[^\\s\";{}\]+))\\s*;\$" $line -> key string word]} {
             lappend found [list $number attribute $key $string$word]
-        } elseif {[regexp "^($name)\\s*$arguments\\s*;\$" $line -> key]} {
+        } elseif {[regexp "^($name)\\s*$arguments\\s*;\$" $line -> key]
+            || [regexp "^($name)\\s*\\(\\s*${real}(?:\\s*,\\s*${real})*\\s*\\)\\s*;\$" $line -> key]} {
             lappend found [list $number table $key]
         } elseif {[regexp "^($name)\\s*\\(\\s*$quoted\\s*,\\s*\\\\\$" $line -> key]} {
             lappend found [list $number table $key]

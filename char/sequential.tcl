@@ -487,10 +487,14 @@ proc fraytick::char::taken_currents {session pins k} {
     return $currents
 }
 
-# a pin's capacitance on an edge is the greatest over the edges of a row
+# a pin's capacitance on an edge is the greatest over the edges of a row, and
+# the least is kept beside it
 proc fraytick::char::keep_capacitance {record pin edge measured} {
     if {![dict exists $record capacitance $pin $edge] || $measured > [dict get $record capacitance $pin $edge]} {
         dict set record capacitance $pin $edge $measured
+    }
+    if {![dict exists $record least $pin $edge] || $measured < [dict get $record least $pin $edge]} {
+        dict set record least $pin $edge $measured
     }
     return $record
 }
@@ -571,13 +575,15 @@ proc fraytick::char::clock_row_run {session entry slew ramp scale vdd leakage} {
 # that move together, ramp and phase apart. The first loads 0 into both the
 # flop and the latch. Every arc of ERR is taken in both states of the other
 # store: CLK edges with the latch holding 0 and 1, CLKD and D edges with the
-# flop holding 0 and 1.
+# flop holding 0 and 1. D rises and falls in each of the four level pairs of
+# CLK and CLKD, the last pair with both low, where D drives the master and the
+# latch at once.
 proc fraytick::char::shadow_events {clock shadow data} {
     set events [list [list $clock 1 $shadow 1]]
     foreach {pin level} [list $clock 0 $data 1 $clock 1 $clock 0 $data 0 $clock 1 $clock 0 $clock 1 \
         $data 1 $shadow 0 $data 0 $data 1 $shadow 1 $clock 0 $clock 1 \
         $shadow 0 $data 0 $data 1 $shadow 1 $data 0 $shadow 0 $shadow 1 $data 1 $shadow 0 \
-        $shadow 1 $data 0 $clock 0 $clock 1 $shadow 0] {
+        $shadow 1 $data 0 $clock 0 $clock 1 $shadow 0 $clock 0 $data 1 $data 0] {
         lappend events [list $pin $level]
     }
     return $events
@@ -669,7 +675,14 @@ proc fraytick::char::shadow_row_run {farads session entry slew ramp scale vdd le
                 }
             }
             set energy [edge_energy $times $supply $start $end $vdd $drawn [expr {$rising * $load}]]
-            foreach role $changed {
+
+            # D's arcs to ERR are those through the shadow latch alone; with CLK low
+            # too, the edge gives D's charge only
+            set timed $changed
+            if {[dict get $roles $pin] eq "D" && ![dict get $after CLK]} {
+                set timed {}
+            }
+            foreach role $timed {
                 set direction [expr {[dict get $after $role] ? "rise" : "fall"}]
                 set values [dict get $waves $role]
                 set timing [edge_timing $times $values $direction $start $ramp $end $vdd]
@@ -682,13 +695,16 @@ proc fraytick::char::shadow_row_run {farads session entry slew ramp scale vdd le
                 set other [expr {[dict get $roles $pin] eq "CLK" ? "SH[dict get $before SH]" : "Q[dict get $before Q]"}]
                 dict set record arc [dict get $roles $pin] $role $direction $other $timing
             }
-            if {![llength $changed]} {
-                foreach role {Q ERR} {
+            foreach role {Q ERR} {
+                if {$role ni $timed} {
                     set settled [expr {[dict get $after $role] ? $vdd : 0.0}]
                     if {abs([value_at $times [dict get $waves $role] $end] - $settled) > 0.1 * $vdd} {
-                        fail "[dict get $pins $role] moved on the $edge of $pin with no change of state" FIGURE
+                        set fault [expr {$role in $changed ? "did not reach its new level" : "moved with no change of state"}]
+                        fail "[dict get $pins $role] $fault on the $edge of $pin" FIGURE
                     }
                 }
+            }
+            if {![llength $changed]} {
 
                 # The first such edge, and D's both with the master open and with both
                 # stores closed; an open shadow latch always moves ERR.
@@ -933,6 +949,7 @@ proc fraytick::char::shadow_to_output {groups entry vdd leakage} {
     set late90 [dict create]
     set pin_energy [dict create]
     set capacitance [dict create]
+    set least [dict create]
     for {set i 0} {$i < [llength $slews]} {incr i} {
         set slew [lindex $slews $i]
         set records {}
@@ -972,7 +989,9 @@ proc fraytick::char::shadow_to_output {groups entry vdd leakage} {
             }
         }
         if {$i == $probe_row} {
-            set capacitance [dict get [lindex $records $probe] capacitance]
+            set probed [lindex $records $probe]
+            set capacitance [dict get $probed capacitance]
+            set least [dict create $data [dict get $probed least $data]]
         }
     }
     check_to90 $to90
@@ -989,8 +1008,8 @@ proc fraytick::char::shadow_to_output {groups entry vdd leakage} {
             dict set follower $direction $figure [dict get $tables follower $direction $figure]
         }
     }
-    return [dict create capacitance $capacitance clock_tables $clock_tables follower_tables $follower \
-        pin_energy $energies to90 $to90 \
+    return [dict create capacitance $capacitance least_capacitance $least clock_tables $clock_tables \
+        follower_tables $follower pin_energy $energies to90 $to90 \
         shadow [dict create tables [dict create opening [dict get $tables opening] through [dict get $tables through]] \
             to90 $shadow_to90]]
 }

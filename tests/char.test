@@ -864,6 +864,30 @@ test char-fragment-capacitance {each input's capacitance is the mean of its rise
     }
 } -result {{CLK 0.0023000000 0.0021000000 0.0025000000} {D 0.0014000000 0.0012000000 0.0016000000} {CLKD 0.0018000000 0.0017000000 0.0019000000}}
 
+test char-fragment-capacitance-range {an input with a least capacitance gets a range from it to its capacitance, pF, and the others none} -body {
+    set results [char_fixed_results]
+    dict set results least_capacitance D {rise 0.5e-15 fall 1.6e-15}
+    set text [char_fixed_fragment $results]
+    lmap pin {CLK D CLKD} {
+        set body [char_pin_body $text $pin]
+        list $pin {*}[lmap edge {rise fall} {
+            expr {[regexp "${edge}_capacitance_range \\((\[^)\]*)\\);" $body -> range] ? $range : "none"}
+        }]
+    }
+} -result {{CLK none none} {D {0.0005000000, 0.0012000000} {0.0016000000, 0.0016000000}} {CLKD none none}}
+
+test char-fragment-range-past {a least capacitance just past the capacitance is an error} -body {
+    set results [char_fixed_results]
+    dict set results least_capacitance D {rise 0.5e-15 fall 1.601e-15}
+    char_fixed_fragment $results
+} -returnCodes error -result {the least fall capacitance of D, 0.0016010000 pF, is not between 0 and its capacitance 0.0016000000 pF}
+
+test char-fragment-range-garbled {a least capacitance that is not a number is an error} -body {
+    set results [char_fixed_results]
+    dict set results least_capacitance D {rise 0.5f fall 1.6e-15}
+    char_fixed_fragment $results
+} -returnCodes error -match glob -result {*non-numeric string*}
+
 test char-fragment-no-shadow {results of the error-detecting flop without the shadow latch's are an error} -body {
     char_fixed_fragment [dict remove [char_fixed_results] shadow]
 } -returnCodes error -result {key "shadow" not known in dictionary}

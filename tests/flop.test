@@ -275,6 +275,7 @@ proc flop_shadow_rows {order {drop ""}} {
                     }
                 }
                 dict set record capacitance {CLK {rise 2e-15 fall 2e-15} D {rise 1e-15 fall 1e-15}}
+                dict set record least {CLK {rise 2e-15 fall 2e-15} D {rise 0.5e-15 fall 0.5e-15}}
                 lappend records $record
             }
             return $records
@@ -309,6 +310,129 @@ test flop-shadow-slower-state {every row of Q and ERR takes the slower state of 
 test flop-shadow-missing-arc {a shadow row without an arc of ERR is an error} -body {
     flop_shadow_rows {fast slow} {D ERR fall}
 } -returnCodes error -result {no fall of ERR from D in the shadow row}
+
+test flop-keep-capacitance-order {a pin keeps its greatest and least charge over swing, in either order} -body {
+    lmap order {{5e-15 13e-15 9e-15} {13e-15 9e-15 5e-15}} {
+        set record {}
+        foreach measured $order {
+            set record [fraytick::char::keep_capacitance $record D rise $measured]
+        }
+        list [dict get $record capacitance D rise] [dict get $record least D rise]
+    }
+} -result {{13e-15 5e-15} {13e-15 5e-15}}
+
+# One shadow row run on stub waves: Q and ERR follow the event model 100 ps after each
+# event (300 ps after a D edge with CLK low) in 100 ps ramps, and each input edge draws a
+# triangle of current whose charge over swing is D's capacitance in the clock state after
+# it (13, 9, 8 and 5 fF with both low, CLK low, CLKD low and both high) or 1.4 fF. stuck
+# keeps ERR still on D's edges with CLK low. Returns D's rise capacitance and its least
+# (fF) and the distinct D to ERR delays of the record (ps).
+proc flop_shadow_stub_row {stuck} {
+    set child [flop_stub {}]
+    $child eval [list set stuck $stuck]
+    try {
+        return [$child eval {
+        proc fraytick::char::drive_events {session pins events ramp vdd copies} {
+            set ::driven [list $events $ramp $vdd]
+        }
+        proc fraytick::char::transient {session stop} {
+            lassign $::driven events ramp vdd
+            set ::waves [dict create]
+            set ::grid [list 0.0 $stop]
+            set state [dict create CLK 0 D 0 CLKD 0 Q 0 SH 0 ERR 0]
+            dict for {name level} {Q 0 ERR 0} {
+                dict set ::waves v(out_[string tolower $name]_0) [list 0.0 0.0]
+            }
+            foreach name {clk d clkd} {
+                dict set ::waves i(v_${name}_0) [list 0.0 0.0]
+            }
+            foreach item $events {
+                lassign $item event time
+                set after [fraytick::char::shadow_model $state $event]
+                lassign $event pin level
+                set open [expr {$pin eq "D" && ![dict get $after CLK]}]
+                if {$open && $::stuck} {
+                    dict set after ERR [dict get $state ERR]
+                }
+                set capacitance 1.4e-15
+                if {$pin eq "D"} {
+                    set capacitance [dict get {00 13e-15 01 9e-15 10 8e-15 11 5e-15} \
+                        [dict get $after CLK][dict get $after CLKD]]
+                }
+                set peak [expr {($level ? -2.0 : 2.0) * $capacitance * $vdd / $ramp}]
+                set begin [expr {$time - $ramp / 2.0}]
+                set end [expr {$time + $ramp / 2.0}]
+                dict lappend ::waves i(v_[string tolower $pin]_0) $begin 0.0 $time $peak $end 0.0
+                lappend ::grid $begin $time $end
+                foreach name {Q ERR} {
+                    if {[dict get $after $name] != [dict get $state $name]} {
+                        set start [expr {$time + ($open ? 300e-12 : 100e-12)}]
+                        set from [expr {[dict get $state $name] * $vdd}]
+                        set to [expr {[dict get $after $name] * $vdd}]
+                        dict lappend ::waves v(out_[string tolower $name]_0) $start $from [expr {$start + 100e-12}] $to
+                        lappend ::grid $start [expr {$start + 100e-12}]
+                    }
+                }
+                set state $after
+            }
+            set ::grid [lsort -real -unique $::grid]
+            return $::grid
+        }
+        proc fraytick::char::wave {session expression} {
+            if {$expression eq "i(vpwr_0)"} {
+                return [lrepeat [llength $::grid] -1e-6]
+            }
+            set points [dict get $::waves $expression]
+            set values {}
+            foreach time $::grid {
+                set value [lindex $points end]
+                foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+                    if {$time >= $t0 && $time <= $t1} {
+                        set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+                        break
+                    }
+                }
+                lappend values $value
+            }
+            return $values
+        }
+        set leakage [dict create]
+        foreach clock {0 1} {
+            foreach data {0 1} {
+                foreach stored {0 1} {
+                    foreach shadow {0 1} {
+                        foreach error {0 1} {
+                            dict set leakage [fraytick::char::when [list CLK $clock D $data Q $stored \
+                                CLKD $shadow ERR $error]] 0.0
+                        }
+                    }
+                }
+            }
+        }
+        set entry [fraytick::char::entry fraytick__errdff_1]
+        set record [lindex [fraytick::char::shadow_row_run {2e-15} stub $entry 0.04 \
+            [fraytick::char::ramp_of 0.04] 1 1.8 $leakage] 0]
+        set delays {}
+        dict for {direction states} [dict get $record arc D ERR] {
+            dict for {other timing} $states {
+                lappend delays [format %.1f [expr {[dict get $timing delay] * 1e12}]]
+            }
+        }
+        list [format %.2f [expr {[dict get $record capacitance D rise] * 1e15}]] \
+            [format %.2f [expr {[dict get $record least D rise] * 1e15}]] [lsort -unique $delays]
+        }]
+    } finally {
+        interp delete $child
+    }
+}
+
+test flop-shadow-stub-row {D's charge is the greatest and least over the clock states, and no D edge with CLK low gives an arc} -body {
+    flop_shadow_stub_row 0
+} -result {13.00 5.00 150.0}
+
+test flop-shadow-stub-stuck {ERR that stays still on a D edge with both clocks low is an error} -body {
+    flop_shadow_stub_row 1
+} -returnCodes error -result {ERR did not reach its new level on the rise of D}
 
 # waveforms and entries
 
@@ -402,7 +526,8 @@ test flop-shadow-model {CLK loads D into Q, an open latch follows D, and ERR is 
 } -result {{1 0 1} {1 1 0} {1 0 1}}
 
 # every arc of Q and ERR in both states of the other store, and each input edge once with
-# no output moving, from the events that the shadow row runs
+# no output moving, from the events that the shadow row runs; a D edge that moves an
+# output with CLK low gives its charge only
 test flop-shadow-events-cover {the shadow row's events take every arc of ERR in both states} -body {
     set roles {CLK CLK D D CLKD CLKD}
     set state [dict create CLK 0 D 0 CLKD 0 Q 0 SH 0 ERR 0]
@@ -414,6 +539,11 @@ test flop-shadow-events-cover {the shadow row's events take every arc of ERR in 
             lassign $event pin level
             set moved 0
             foreach role {Q ERR} {
+                if {$pin eq "D" && ![dict get $after CLK] && [dict get $after $role] != [dict get $state $role]} {
+                    lappend found "$pin $role moved, charge only"
+                    incr moved
+                    continue
+                }
                 if {[dict get $after $role] != [dict get $state $role]} {
                     set other [expr {$pin eq "CLK" ? "SH[dict get $state SH]" : "Q[dict get $state Q]"}]
                     lappend found "$pin $role [expr {[dict get $after $role] ? "rise" : "fall"}] $other"
@@ -449,6 +579,19 @@ test flop-shadow-events-cover {the shadow row's events take every arc of ERR in 
     }
     set missing
 } -result {}
+
+test flop-shadow-events-clock-states {D rises and falls in each level pair of CLK and CLKD} -body {
+    set state [dict create CLK 0 D 0 CLKD 0 Q 0 SH 0 ERR 0]
+    set found {}
+    foreach event [fraytick::char::shadow_events CLK CLKD D] {
+        set after [fraytick::char::shadow_model $state $event]
+        if {[lindex $event 0] eq "D"} {
+            lappend found "CLK [dict get $after CLK] CLKD [dict get $after CLKD] [expr {[lindex $event 1] ? "rise" : "fall"}]"
+        }
+        set state $after
+    }
+    lsort -unique $found
+} -result {{CLK 0 CLKD 0 fall} {CLK 0 CLKD 0 rise} {CLK 0 CLKD 1 fall} {CLK 0 CLKD 1 rise} {CLK 1 CLKD 0 fall} {CLK 1 CLKD 0 rise} {CLK 1 CLKD 1 fall} {CLK 1 CLKD 1 rise}}
 
 test flop-pass-level-garbled {an expectation that is neither stored nor differs is an error} -body {
     fraytick::char::pass_level [dict create expect inverted] 1
@@ -636,8 +779,8 @@ test flop-ngspice-err-q-load {at tt, ERR's delay from CLK stays within 1% when Q
     list [expr {$q_heavy > 2.0 * $q_light}] [expr {abs($err_heavy - $err_light) < 0.01 * $err_light}]
 } -result {1 1}
 
-# D's rise and fall capacitance of a cell in a built library, F
-proc flop_pin_capacitance {corner cell pin} {
+# a pin's group in a built library
+proc flop_pin_body {corner cell pin} {
     global root
     source [file join $root scripts liberty.tcl]
     set path [file join $root build lib [dict get [fraytick::char::corner $corner] library].lib]
@@ -649,21 +792,32 @@ proc flop_pin_capacitance {corner cell pin} {
             continue
         }
         foreach {found pin_body} [concat {*}[liberty::groups $body pin]] {
-            if {$found ne $pin} {
-                continue
+            if {$found eq $pin} {
+                return $pin_body
             }
-            set values {}
-            foreach edge {rise fall} {
-                set value [liberty::attribute $pin_body ${edge}_capacitance]
-                if {![string is double -strict $value]} {
-                    error "no ${edge}_capacitance of $pin of $cell in $path"
-                }
-                lappend values [expr {$value * 1e-12}]
-            }
-            return $values
         }
     }
     error "no pin $pin of $cell in $path"
+}
+
+# a pin's rise and fall capacitance in a built library, F
+proc flop_pin_capacitance {corner cell pin} {
+    set body [flop_pin_body $corner $cell $pin]
+    return [lmap edge {rise fall} {
+        set value [liberty::attribute $body ${edge}_capacitance]
+        if {![string is double -strict $value]} {
+            error "no ${edge}_capacitance of $pin of $cell at $corner"
+        }
+        expr {$value * 1e-12}
+    }]
+}
+
+# the low ends of a pin's rise and fall capacitance ranges in a built library, F
+proc flop_pin_least {corner cell pin} {
+    set body [flop_pin_body $corner $cell $pin]
+    return [lmap edge {rise fall} {
+        expr {[lindex [liberty::numbers $body ${edge}_capacitance_range] 0] * 1e-12}
+    }]
 }
 
 # Four copies of the extracted error-detecting flop, one per level pair of CLK and CLKD
@@ -718,6 +872,18 @@ test flop-ngspice-d-both-open {at tt, D's charge with CLK and CLKD both low is w
     set listed [flop_pin_capacitance tt fraytick__errdff_1 D]
     set far {}
     foreach edge {rise fall} measured $open wanted $listed {
+        if {abs($measured - $wanted) > 0.05 * $measured} {
+            lappend far [format "%s %.3f fF against %.3f fF" $edge [expr {$measured * 1e15}] [expr {$wanted * 1e15}]]
+        }
+    }
+    set far
+} -result {}
+
+test flop-ngspice-d-both-closed {at tt, D's charge with CLK and CLKD both high is within 5% of the low end of the Liberty's D capacitance range} -body {
+    set closed [lindex [errflop_d_charge_run tt] 2]
+    set listed [flop_pin_least tt fraytick__errdff_1 D]
+    set far {}
+    foreach edge {rise fall} measured $closed wanted $listed {
         if {abs($measured - $wanted) > 0.05 * $measured} {
             lappend far [format "%s %.3f fF against %.3f fF" $edge [expr {$measured * 1e15}] [expr {$wanted * 1e15}]]
         }

@@ -175,6 +175,17 @@ test merge-expression-operators {two binary operators in a row fail, and whole e
         [string match "*closes a bracket that is not open" $message]
 } -result {{{A B} {A B} {S A1 S A0} IQ} 1 1 1 1}
 
+test merge-capacitance-range {a capacitance range of two plain numbers merges} -body {
+    merge_edited range fraytick__errdff_1 {(fall_capacitance : 0.0096743844;)} \
+        "\\1\n            rise_capacitance_range (0.0051860000, 9.6743844e-3);" "*"
+} -result {0 1 1}
+
+test merge-range-word {a capacitance range with a word for a number fails and leaves no library} -body {
+    merge_edited range-word fraytick__errdff_1 {(fall_capacitance : 0.0096743844;)} \
+        "\\1\n            rise_capacitance_range (0.0051860000, high);" \
+        "*fraytick__errdff_1.lib: line * is not a Liberty statement: 'rise_capacitance_range (0.0051860000, high);'*"
+} -result {1 1 0}
+
 test merge-rows-broken {a table row without its closing backslash fails and leaves no library} -body {
     merge_edited rows-broken fraytick__tgdff_1 {(values \("[^"]*", \\\n *"[^"]*",) \\\n} "\\1\n" \
         "*fraytick__tgdff_1.lib: line * breaks off the rows of a table*"
