@@ -121,7 +121,7 @@ Results
 -------
 
 The figures below come from ``tclsh block/figures.tcl`` after ``make block``, both at commit
-7a3cd7f, with the 52-site ``errdff``. Areas are from the routed odb, and slacks from OpenSTA
+3d10378, with the 52-site ``errdff``. Areas are from the routed odb, and slacks from OpenSTA
 on the routed netlist with the SPEF that OpenRCX wrote in the flow's last step, using the
 kit's Liberty and the project's (``lib/fraytick__tt_025C_1v80.lib`` at tt,
 ``lib/fraytick__ss_100C_1v60.lib`` with the kit's ``sky130_fd_sc_hd__ss_100C_1v60.lib`` at
@@ -140,9 +140,9 @@ Utilisation of the core         44.0%
 ===================================  ============  ============
 Figure                               tt            ss
 ===================================  ============  ============
-Worst setup slack                    4.774 ns      1.921 ns
+Worst setup slack                    4.732 ns      1.846 ns
 Worst hold slack                     0.218 ns      0.157 ns
-Hold slack of D against CLKD         0.486 ns      1.053 ns
+Hold slack of D against CLKD         0.451 ns      0.982 ns
 Window, CLK to CLKD                  0.894 ns      1.539 ns
 ===================================  ============  ============
 

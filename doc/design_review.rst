@@ -460,3 +460,9 @@ Each change below was made alone in a copy of a built checkout, or the case was 
      - This table had grown to 1,360 lines of worked cases.
      - Worked figures moved into the documents of their parts, and what no part needs was withdrawn.
      - This document
+   * - ``errdff`` D load
+     - medium
+     - The Liberty gave D 9.71 fF (tt), its load with one store open. With both clocks low D loads
+       13.8 fF.
+     - D also moves with both clocks low.
+     - ``flop-ngspice-d-both-open``

@@ -152,18 +152,36 @@ Least low pulse on CLK        245.9 ps    441.6 ps
 Least low pulse on CLKD       189.7 ps    336.2 ps
 CLK capacitance               1.42 fF     1.38 fF
 CLKD capacitance              1.47 fF     1.43 fF
-D capacitance                 9.71 fF     9.87 fF
 Mean leakage                  39.5 pW     57.1 pW
 ============================  ==========  ==========
 
 Delays are at an input slew of 0.04 ns and 2 fF, ERR's the slower of the two states of the
-other store, and pulse widths at 0.01 ns. D's capacitance is the greatest charge over swing
-of its edges in the characteriser's run, with the master or the shadow latch open. ERR lags Q
-by the slave's second inverter, the comparator and the error inverter.
+other store, and pulse widths at 0.01 ns. ERR lags Q by the slave's second inverter, the
+comparator and the error inverter.
 
 The figures of this section come from ``lib/fraytick__tt_025C_1v80.lib`` and
 ``lib/fraytick__ss_100C_1v60.lib`` of commit f71e30a, which ``make lib`` wrote from the
 netlist that ``signoff extract`` gave (capacitance only).
+
+D capacitance
+-------------
+
+D drives the input gates of the master and of the shadow latch, so its load depends on which
+of them is open. It is greatest with CLK and CLKD both low, when both are open, as they are
+from the falling edge of CLKD to the next rising edge of CLK in every cycle. It is least with
+both high. The Liberty gives D's capacitance as the greatest charge over swing over the four
+level pairs of CLK and CLKD, and the least as the low end of ``rise_capacitance_range`` and
+``fall_capacitance_range``, which OpenSTA uses in hold analysis.
+
+=========================================  ==========  ==========
+Figure                                     tt          ss
+=========================================  ==========  ==========
+D capacitance, both stores open            13.81 fF    14.00 fF
+Low end of the range, both stores closed   5.19 fF     5.31 fF
+=========================================  ==========  ==========
+
+Rise and fall agree within 0.01 fF. The figures come from the libraries that ``make lib``
+wrote at commit 3d10378, committed with it.
 
 Arrival tests
 -------------
@@ -241,8 +259,9 @@ beside it, in the same three sessions a corner, and adds what the latch and ERR 
   hold (while CLKD is low, ERR is Q xor D), with node sets on the master, the slave, the
   shadow latch and x.
 * Delays, slews and energies come from one transient per input slew, in which CLK, D and
-  CLKD step through 30 events. They take Q from CLK, and ERR from CLK, from CLKD falling
-  (the latch opening) and from D through the open latch. Each ERR arc is taken with the other
+  CLKD step through 33 events. They take Q from CLK, and ERR from CLK, from CLKD falling
+  (the latch opening) and from D through the open latch. The last two events move D with CLK
+  and CLKD both low, and give only its charge. Each ERR arc is taken with the other
   store at 0 and at 1, and the table gives the slower. The two states differ because one
   comparator gate of each pair turns on only when s3 has followed s2. In ``signoff run
   signoff/fraytick.toml`` at commit dfac0ec, the arcs item of CLK to ERR falling at tt (10 ps
@@ -267,8 +286,12 @@ Tests
 
 ``tests/flop.test`` holds the latch's storage levels and leakage states, its trial roles, a
 start just past a tenth of vdd from the preloaded level in both senses, a check that the
-shadow row's events take every arc of ERR in both states of the other store, and a deck of
-its own that shows ERR's delay from CLK unmoved by the load on Q. ``tests/specify.test``
+shadow row's events take every arc of ERR in both states of the other store and move D in
+all four level pairs of CLK and CLKD, a row run on stub waves, and two decks of its own. One
+deck shows ERR's delay from CLK unmoved by the load on Q. The other takes D's charge at tt
+with CLK and CLKD held at each level pair, and the charge with both low and with both high
+must be within 5% of the built Liberty's D capacitance and of the low end of its range.
+``tests/specify.test``
 checks the specify block of a hand-written Liberty with the latch, and ``tests/char.test``
 that both built libraries carry D's setup and hold against rising CLKD.
 ``tests/suite.test`` holds the suite's levels just past each tenth of vdd, the worse of two
