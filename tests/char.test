@@ -882,6 +882,14 @@ test char-fragment-range-past {a least capacitance just past the capacitance is 
     char_fixed_fragment $results
 } -returnCodes error -result {the least fall capacitance of D, 0.0016010000 pF, is not between 0 and its capacitance 0.0016000000 pF}
 
+test char-fragment-range-zero {a least capacitance of zero is an error, and one just above it is written} -body {
+    set results [char_fixed_results]
+    dict set results least_capacitance D {rise 1e-21 fall 1.6e-15}
+    set written [regexp {rise_capacitance_range \(0.0000000010, } [char_pin_body [char_fixed_fragment $results] D]]
+    dict set results least_capacitance D {rise 0.0 fall 1.6e-15}
+    list $written [catch {char_fixed_fragment $results} message] $message
+} -result {1 1 {the least rise capacitance of D, 0.0000000000 pF, is not between 0 and its capacitance 0.0012000000 pF}}
+
 test char-fragment-range-garbled {a least capacitance that is not a number is an error} -body {
     set results [char_fixed_results]
     dict set results least_capacitance D {rise 0.5f fall 1.6e-15}

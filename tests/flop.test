@@ -681,8 +681,8 @@ test flop-cli-garbled-netlist {a flop netlist cut short fails before any session
 
 # the built flop against a deck of its own
 
-# the entry at the first clock and data slew of a constraint table in a built library
-proc flop_constraint {corner kind edge} {
+# a cell's group in a built library
+proc flop_cell_body {corner cell} {
     global root
     source [file join $root scripts liberty.tcl]
     set path [file join $root build lib [dict get [fraytick::char::corner $corner] library].lib]
@@ -690,19 +690,25 @@ proc flop_constraint {corner kind edge} {
     set text [read $channel]
     close $channel
     foreach {name body} [concat {*}[liberty::groups $text cell]] {
-        if {$name ne "fraytick__tgdff_1"} {
-            continue
+        if {$name eq $cell} {
+            return $body
         }
-        foreach {pin pin_body} [concat {*}[liberty::groups $body pin]] {
-            foreach {unused timing} [concat {*}[liberty::groups $pin_body timing]] {
-                if {[liberty::attribute $timing timing_type] eq "${kind}_rising"} {
-                    set table [lindex [liberty::groups $timing ${edge}_constraint] 0 1]
-                    return [expr {[lindex [liberty::numbers $table values] 0] * 1e-9}]
-                }
+    }
+    error "no cell $cell in $path"
+}
+
+# the entry at the first clock and data slew of a constraint table in a built library
+proc flop_constraint {corner kind edge} {
+    set body [flop_cell_body $corner fraytick__tgdff_1]
+    foreach {pin pin_body} [concat {*}[liberty::groups $body pin]] {
+        foreach {unused timing} [concat {*}[liberty::groups $pin_body timing]] {
+            if {[liberty::attribute $timing timing_type] eq "${kind}_rising"} {
+                set table [lindex [liberty::groups $timing ${edge}_constraint] 0 1]
+                return [expr {[lindex [liberty::numbers $table values] 0] * 1e-9}]
             }
         }
     }
-    error "no $kind $edge constraint of fraytick__tgdff_1 in $path"
+    error "no $kind $edge constraint of fraytick__tgdff_1 at $corner"
 }
 
 # Three copies of the extracted flop at tt, each loaded with Q high by a first CLK
@@ -781,23 +787,12 @@ test flop-ngspice-err-q-load {at tt, ERR's delay from CLK stays within 1% when Q
 
 # a pin's group in a built library
 proc flop_pin_body {corner cell pin} {
-    global root
-    source [file join $root scripts liberty.tcl]
-    set path [file join $root build lib [dict get [fraytick::char::corner $corner] library].lib]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    foreach {name body} [concat {*}[liberty::groups $text cell]] {
-        if {$name ne $cell} {
-            continue
-        }
-        foreach {found pin_body} [concat {*}[liberty::groups $body pin]] {
-            if {$found eq $pin} {
-                return $pin_body
-            }
+    foreach {found body} [concat {*}[liberty::groups [flop_cell_body $corner $cell] pin]] {
+        if {$found eq $pin} {
+            return $body
         }
     }
-    error "no pin $pin of $cell in $path"
+    error "no pin $pin of $cell at $corner"
 }
 
 # a pin's rise and fall capacitance in a built library, F
@@ -826,8 +821,12 @@ proc flop_pin_least {corner cell pin} {
 # 80%). Returns each copy's charge into D over vdd on the rise at 5 ns and on the fall,
 # integrated over 1.5 ns from the start of the ramp, F. The first rise is not measured,
 # because it leaves the operating point and draws about 0.5 fF less than a later one at tt.
+# A corner's deck runs once for every test that reads it.
 proc errflop_d_charge_run {corner} {
-    global root env
+    global root env errflop_charges
+    if {[info exists errflop_charges($corner)]} {
+        return $errflop_charges($corner)
+    }
     set settings [fraytick::char::corner $corner]
     set vdd [dict get $settings vdd]
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fraytick-flop-[pid]-dcharge-$corner]
@@ -864,6 +863,7 @@ proc errflop_d_charge_run {corner} {
     foreach {rise fall} $found {
         lappend charges [list [expr {-$rise / $vdd}] [expr {$fall / $vdd}]]
     }
+    set errflop_charges($corner) $charges
     return $charges
 }
 
